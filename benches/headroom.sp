@@ -1,0 +1,40 @@
+lepcurve headroom: source-drain voltage of the ctat PMOS devices
+.include spice/core.spice
+.include spice/lepcurve.spice
+
+Vsupply supply 0 {vdd}
+Rsupply supply VDD 1
+Vrange range_drive 0 {vdd}
+Rrange range_drive RANGE 1k
+Xdut VDD 0 RANGE VREF lepcurve
+Cload VREF 0 10p
+
+.nodeset v(xdut.xcore.ngate)=0.45 v(xdut.xcore.pbias)={vdd-0.8} v(xdut.pbias_c)={vdd-0.8}
+
+.control
+op
+let idd_ua = -i(Vsupply)*1e6
+if idd_ua > 1
+  let vsd_feed = v(vdd)-v(xdut.xcore.xctat.f0)
+  let vsd_feed_cas = v(xdut.xcore.xctat.f0)-v(xdut.xcore.xctat.vg)
+  let vsd_replica = v(vdd)-v(xdut.xcore.xctat.f1)
+  let vsd_replica_cas = v(xdut.xcore.xctat.f1)-v(xdut.xcore.xctat.nd)
+  let vsd_pass = v(vdd)-v(xdut.xcore.xctat.xp)
+  let vsd_pass_cas = v(xdut.xcore.xctat.xp)-v(xdut.xcore.xctat.vr2)
+  let vsd_load = v(vdd)-v(xdut.pbias_c)
+  let vsd = vector(7)
+  let vsd[0] = vsd_feed
+  let vsd[1] = vsd_feed_cas
+  let vsd[2] = vsd_replica
+  let vsd[3] = vsd_replica_cas
+  let vsd[4] = vsd_pass
+  let vsd[5] = vsd_pass_cas
+  let vsd[6] = vsd_load
+  let ctat_vsd_min = vecmin(vsd)
+  print vsd
+  echo "ctat_vsd_min_v = $&ctat_vsd_min"
+else
+  echo "core carries no current: idd $&idd_ua uA"
+end
+.endc
+.end

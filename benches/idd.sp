@@ -1,0 +1,26 @@
+lepcurve idd: settled supply current from a transient
+.include spice/core.spice
+.include spice/lepcurve.spice
+
+Vsupply supply 0 pwl(0 0 10u {vdd})
+Rsupply supply VDD 1
+Vrange range_drive 0 pwl(0 0 10u {full_range*vdd})
+Rrange range_drive RANGE 1k
+Xdut VDD 0 RANGE VREF lepcurve
+Cload VREF 0 10p
+
+.save v(VREF) i(Vsupply)
+.control
+tran 0.2u 300u
+meas tran idd_avg avg i(Vsupply) from=250u to=300u
+let idd_ua = -idd_avg*1e6
+echo "idd_ua = $&idd_ua"
+
+* the same ramp at 125 C, for the budget's hot end
+option temp=125
+tran 0.2u 300u
+meas tran idd_hot_avg avg i(Vsupply) from=250u to=300u
+let idd_125c_ua = -idd_hot_avg*1e6
+echo "idd_125c_ua = $&idd_125c_ua"
+.endc
+.end

@@ -1,0 +1,35 @@
+lepcurve line: VREF against supply from 1.7 to 3.6 V
+.include spice/core.spice
+.include spice/lepcurve.spice
+
+Vsupply supply 0 {vdd}
+Rsupply supply VDD 1
+Erange range_drive 0 supply 0 {full_range}
+Rrange range_drive RANGE 1k
+Xdut VDD 0 RANGE VREF lepcurve
+Cload VREF 0 10p
+Vnominal nominal_level 0 {0.3*(1+full_range)}
+
+.nodeset v(xdut.xcore.ngate)=0.45 v(xdut.xcore.pbias)={vdd-0.8} v(xdut.pbias_c)={vdd-0.8}
+
+.control
+op
+dc Vsupply 1.7 3.6 0.05
+let nominal = v(nominal_level)[0]
+let idd_min_ua = vecmin(-i(Vsupply))*1e6
+if idd_min_ua > 1
+  let last = length(v(VREF))-1
+  let line_pct_per_v = (vecmax(v(VREF))-vecmin(v(VREF)))/nominal/1.9*100
+  let vr1 = v(xdut.xcore.xptat.s2)
+  let vr1_change_pct = (vr1[last]/vr1[0]-1)*100
+  let vref_1v7 = v(VREF)[0]
+  let vref_3v6 = v(VREF)[last]
+  echo "line_pct_per_v = $&line_pct_per_v"
+  echo "vref_1v7_v = $&vref_1v7"
+  echo "vref_3v6_v = $&vref_3v6"
+  echo "vr1_change_pct = $&vr1_change_pct"
+else
+  echo "core current missing in the sweep: lowest $&idd_min_ua uA"
+end
+.endc
+.end

@@ -1,0 +1,29 @@
+lepcurve psrr: supply rejection at the buffer output
+.include spice/core.spice
+.include spice/lepcurve.spice
+
+Vsupply supply 0 dc {vdd} ac 1
+Rsupply supply VDD 1
+Vrange range_drive 0 {full_range*vdd}
+Rrange range_drive RANGE 1k
+Xdut VDD 0 RANGE VREF lepcurve
+Cload VREF 0 10p
+
+.nodeset v(xdut.xcore.ngate)=0.45 v(xdut.xcore.pbias)={vdd-0.8} v(xdut.pbias_c)={vdd-0.8}
+
+.control
+op
+let idd_ua = -i(Vsupply)*1e6
+if idd_ua > 1
+  ac dec 10 10 1meg
+  meas ac gain_10k find vdb(VREF) at=10k
+  let psrr_10k_db = -gain_10k
+  meas ac gain_10k_tap find vdb(xdut.tap_full) at=10k
+  let psrr_tap_10k_db = -gain_10k_tap
+  echo "psrr_10k_db = $&psrr_10k_db"
+  echo "psrr_tap_full_10k_db = $&psrr_tap_10k_db"
+else
+  echo "core carries no current: idd $&idd_ua uA"
+end
+.endc
+.end

@@ -1,0 +1,29 @@
+lepcurve ptat: V(R1) against vT ln 8
+.include spice/core.spice
+.include spice/lepcurve.spice
+
+Vsupply supply 0 {vdd}
+Rsupply supply VDD 1
+Vrange range_drive 0 {vdd}
+Rrange range_drive RANGE 1k
+Xdut VDD 0 RANGE VREF lepcurve
+Cload VREF 0 10p
+
+* k/q times T times ln 8, as a node at the run's temperature
+Bexpected expected 0 v=8.617333262e-5*(temper+273.15)*ln(8)
+
+.nodeset v(xdut.xcore.ngate)=0.45 v(xdut.xcore.pbias)={vdd-0.8} v(xdut.pbias_c)={vdd-0.8}
+
+.control
+op
+let idd_ua = -i(Vsupply)*1e6
+if idd_ua > 1
+  let vr1_mv = v(xdut.xcore.xptat.s2)*1e3
+  let vr1_error_pct = (v(xdut.xcore.xptat.s2)/v(expected)-1)*100
+  echo "vr1_mv = $&vr1_mv"
+  echo "vr1_error_pct = $&vr1_error_pct"
+else
+  echo "core carries no current: idd $&idd_ua uA"
+end
+.endc
+.end

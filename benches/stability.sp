@@ -1,0 +1,58 @@
+Loop gain and phase margin of the VREF buffer in the whole circuit
+
+.include spice/core.spice
+
+* supply and range pin
+Vsupply supply 0 {vdd}
+Rsupply supply VDD 1
+Vrange range_drive 0 {full_range*vdd}
+Rrange range_drive RANGE 1k
+
+* blocks
+Xcore VDD 0 pbias_c tap_full tap_half core
+Xmux VDD 0 RANGE tap_full tap_half vin mux
+Xbuffer VDD 0 vin vfb VREF pbias_c buffer
+
+* The loop is opened at the feedback input. vfb is a MOS gate, so the series
+* source injects into an infinite impedance and the voltage ratio is exact.
+Vprobe vfb VREF dc 0 ac 1
+
+* loads
+Cload VREF 0 {cload}
+Cwire_pbias pbias_c 0 20f
+Cwire_full tap_full 0 20f
+Cwire_half tap_half 0 20f
+Cwire_vin vin 0 20f
+Cwire_vfb vfb 0 20f
+
+.control
+save v(VREF) v(vfb) v(tap_full) i(Vsupply)
+
+* core running
+op
+let supply_ua = -i(Vsupply)*1e6
+let tap_v = v(tap_full)
+echo "operating point: supply $&supply_ua uA, tap_full $&tap_v V"
+let running = (supply_ua gt 5) and (tap_v gt 0.15)
+
+* Without core current the buffer has no bias and the loop gain means nothing,
+* so no figure is printed and the row fails.
+if running
+  ac dec 40 1 100meg
+  let loop = -v(VREF)/v(vfb)
+  let loop_db = db(loop)
+  let loop_phase = 180/pi*cph(loop)
+  let phase_ugf = 1000
+  meas ac ugf_hz when loop_db=0 fall=1
+  meas ac phase_ugf find loop_phase when loop_db=0 fall=1
+  meas ac gain_10k_db find loop_db at=10k
+  if phase_ugf lt 999
+    let pm = 180 + phase_ugf
+    echo "pm_deg = $&pm"
+  end
+else
+  echo "core carries no current at the operating point, no loop gain measured"
+end
+.endc
+
+.end

@@ -1,0 +1,28 @@
+lepcurve startup: settling of VREF after a 10 us supply ramp
+.include spice/core.spice
+.include spice/lepcurve.spice
+
+Vsupply supply 0 pwl(0 0 10u {vdd})
+Rsupply supply VDD 1
+Vrange range_drive 0 pwl(0 0 10u {full_range*vdd})
+Rrange range_drive RANGE 1k
+Xdut VDD 0 RANGE VREF lepcurve
+Cload VREF 0 10p
+
+.save v(VREF) i(Vsupply)
+.control
+tran 0.1u 400u
+let last = length(time)-1
+let final = v(VREF)[last]
+let idd_ua = -i(Vsupply)[last]*1e6
+if idd_ua > 1
+  let band = abs(v(VREF)-final)-0.01*final
+  meas tran settled when band=0 fall=last
+  let settle_us = (settled-10u)*1e6
+  echo "settle_us = $&settle_us"
+  echo "final_vref_v = $&final"
+else
+  echo "core carries no current: idd $&idd_ua uA"
+end
+.endc
+.end

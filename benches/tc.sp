@@ -1,0 +1,39 @@
+lepcurve tc: box-method TC from -40 to 125 C
+.include spice/core.spice
+.include spice/lepcurve.spice
+
+Vsupply supply 0 {vdd}
+Rsupply supply VDD 1
+Vrange range_drive 0 {full_range*vdd}
+Rrange range_drive RANGE 1k
+Xdut VDD 0 RANGE VREF lepcurve
+Cload VREF 0 10p
+
+.nodeset v(xdut.xcore.ngate)=0.45 v(xdut.xcore.pbias)={vdd-0.8} v(xdut.pbias_c)={vdd-0.8}
+
+.control
+op
+dc temp -40 125 5
+let idd = -i(Vsupply)
+let idd_min_ua = vecmin(idd)*1e6
+
+* the sweep is only valid where the core carries current at every point
+if idd_min_ua > 1
+  let vmax = vecmax(v(VREF))
+  let vmin = vecmin(v(VREF))
+  let v27 = v(VREF)[13]
+  let tc_ppm = (vmax-vmin)/v27/165*1e6
+  let offset = v(VREF)-v(xdut.vin)
+  let offset_drift_mv = (vecmax(offset)-vecmin(offset))*1e3
+  let vref_m40 = v(VREF)[0]
+  let vref_125 = v(VREF)[33]
+  echo "tc_ppm = $&tc_ppm"
+  echo "vref_27c_v = $&v27"
+  echo "vref_m40_v = $&vref_m40"
+  echo "vref_125_v = $&vref_125"
+  echo "offset_drift_mv = $&offset_drift_mv"
+else
+  echo "core current missing in the sweep: lowest $&idd_min_ua uA"
+end
+.endc
+.end

@@ -1,0 +1,70 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} 0 -600 0 0 {name=p1 lab=VDD}
+C {iopin.sym} 0 -570 0 0 {name=p2 lab=VSS}
+C {iopin.sym} 0 -540 0 0 {name=p3 lab=ngate}
+C {iopin.sym} 0 -510 0 0 {name=p4 lab=pbias}
+C {iopin.sym} 0 -480 0 0 {name=p5 lab=pcas}
+C {iopin.sym} 0 -450 0 0 {name=p6 lab=pbias_c}
+T {output-leg current sense} 200 -640 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=Msc l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=pbias_c}
+C {lab_pin.sym} 220 -400 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 220 -370 0 1 {name=l4 lab=xs}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=Mscc l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -330 0 1 {name=l5 lab=xs}
+C {lab_pin.sym} 180 -300 0 0 {name=l6 lab=pcas}
+C {lab_pin.sym} 220 -300 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} 220 -270 0 1 {name=l8 lab=sense}
+T {one CTAT unit, cascoded like the output leg. Ictat needs
+Iptat, and the cascode passes current only once pcas is
+biased, so the sense sees real output-leg current} 260 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -200 0 0 {name=Msn l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -230 0 1 {name=l9 lab=sense}
+C {lab_pin.sym} 280 -200 0 0 {name=l10 lab=sense}
+C {lab_pin.sym} 320 -200 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 320 -170 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=Mrel l=2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -230 0 1 {name=l13 lab=sg}
+C {lab_pin.sym} 580 -200 0 0 {name=l14 lab=sense}
+C {lab_pin.sym} 620 -200 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 620 -170 0 1 {name=l16 lab=VSS}
+T {8x the sense diode: sinks over 3x
+the pull-up at every crossing} 660 -230 0 0 0.2 0.2 {}
+T {release and injector} 800 -640 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=Mpu l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -430 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 580 -400 0 0 {name=l18 lab=ngate}
+C {lab_pin.sym} 620 -400 0 1 {name=l19 lab=VDD}
+C {lab_pin.sym} 620 -370 0 1 {name=l20 lab=sg}
+T {weak pull-up. Its gate on ngate turns it fully on
+in the zero state and keeps |VGS| under 3.3 V once running} 660 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -200 0 0 {name=Minj l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -230 0 1 {name=l21 lab=pbias}
+C {lab_pin.sym} 980 -200 0 0 {name=l22 lab=sg}
+C {lab_pin.sym} 1020 -200 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 1020 -170 0 1 {name=l24 lab=VSS}
+T {pulls pbias down while sg is high,
+long L bounds the kick} 1060 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -200 0 0 {name=Minjc l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -230 0 1 {name=l29 lab=pcas}
+C {lab_pin.sym} 1280 -200 0 0 {name=l30 lab=sg}
+C {lab_pin.sym} 1320 -200 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 1320 -170 0 1 {name=l32 lab=VSS}
+T {pulls pcas down too: with ngate low its own
+bias is off and the cascodes would stay shut at ss, 1.7 V} 1360 -230 0 0 0.2 0.2 {}
+C {capa.sym} 400 -20 0 0 {name=Cw3 m=1 value=5f}
+C {lab_pin.sym} 400 -50 0 1 {name=l33 lab=xs}
+C {lab_pin.sym} 400 10 0 1 {name=l34 lab=VSS}
+T {wire-load estimates, 5 fF a net} 200 -100 0 0 0.3 0.3 {}
+C {capa.sym} 200 -20 0 0 {name=Cw1 m=1 value=5f}
+C {lab_pin.sym} 200 -50 0 1 {name=l25 lab=sense}
+C {lab_pin.sym} 200 10 0 1 {name=l26 lab=VSS}
+C {capa.sym} 300 -20 0 0 {name=Cw2 m=1 value=5f}
+C {lab_pin.sym} 300 -50 0 1 {name=l27 lab=sg}
+C {lab_pin.sym} 300 10 0 1 {name=l28 lab=VSS}
