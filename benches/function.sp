@@ -24,6 +24,7 @@ if idd_ua > 1
   let vref_error_pct = (vref_v/nominal-1)*100
   echo "vref_v = $&vref_v"
   echo "vref_error_pct = $&vref_error_pct"
+  echo "idd_ua = $&idd_ua"
 else
   echo "core carries no current: idd $&idd_ua uA"
 end

@@ -10,10 +10,11 @@ Xdut VDD 0 RANGE VREF lepcurve
 Cload VREF 0 10p
 Vnominal nominal_level 0 {0.3*(1+full_range)}
 
-.nodeset v(xdut.xcore.ngate)=0.45 v(xdut.xcore.pbias)={vdd-0.8} v(xdut.pbias_c)={vdd-0.8}
-
 .control
 op
+
+* walk down to 1.7 V first, so the measured sweep starts from a converged point
+dc Vsupply 3.6 1.7 -0.05
 dc Vsupply 1.7 3.6 0.05
 let nominal = v(nominal_level)[0]
 let idd_min_ua = vecmin(-i(Vsupply))*1e6
@@ -21,7 +22,7 @@ if idd_min_ua > 1
   let last = length(v(VREF))-1
   let line_pct_per_v = (vecmax(v(VREF))-vecmin(v(VREF)))/nominal/1.9*100
   let vr1 = v(xdut.xcore.xptat.s2)
-  let vr1_change_pct = (vr1[last]/vr1[0]-1)*100
+  let vr1_change_pct = abs(vr1[last]/vr1[0]-1)*100
   let vref_1v7 = v(VREF)[0]
   let vref_3v6 = v(VREF)[last]
   echo "line_pct_per_v = $&line_pct_per_v"

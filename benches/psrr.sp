@@ -9,8 +9,6 @@ Rrange range_drive RANGE 1k
 Xdut VDD 0 RANGE VREF lepcurve
 Cload VREF 0 10p
 
-.nodeset v(xdut.xcore.ngate)=0.45 v(xdut.xcore.pbias)={vdd-0.8} v(xdut.pbias_c)={vdd-0.8}
-
 .control
 op
 let idd_ua = -i(Vsupply)*1e6

@@ -12,8 +12,6 @@ Cload VREF 0 10p
 * k/q times T times ln 8, as a node at the run's temperature
 Bexpected expected 0 v=8.617333262e-5*(temper+273.15)*ln(8)
 
-.nodeset v(xdut.xcore.ngate)=0.45 v(xdut.xcore.pbias)={vdd-0.8} v(xdut.pbias_c)={vdd-0.8}
-
 .control
 op
 let idd_ua = -i(Vsupply)*1e6

@@ -17,13 +17,11 @@ Xbuffer VDD 0 vin vfb VREF pbias_c buffer
 * source injects into an infinite impedance and the voltage ratio is exact.
 Vprobe vfb VREF dc 0 ac 1
 
-* loads
+* load, and the wire loads that lepcurve puts between its blocks (core
+* carries its own on pbias_c and the taps)
 Cload VREF 0 {cload}
-Cwire_pbias pbias_c 0 20f
-Cwire_full tap_full 0 20f
-Cwire_half tap_half 0 20f
 Cwire_vin vin 0 20f
-Cwire_vfb vfb 0 20f
+Cwire_vref VREF 0 20f
 
 .control
 save v(VREF) v(vfb) v(tap_full) i(Vsupply)
@@ -32,7 +30,8 @@ save v(VREF) v(vfb) v(tap_full) i(Vsupply)
 op
 let supply_ua = -i(Vsupply)*1e6
 let tap_v = v(tap_full)
-echo "operating point: supply $&supply_ua uA, tap_full $&tap_v V"
+echo "supply_ua = $&supply_ua"
+echo "tap_full_v = $&tap_v"
 let running = (supply_ua gt 5) and (tap_v gt 0.15)
 
 * Without core current the buffer has no bias and the loop gain means nothing,
@@ -46,9 +45,15 @@ if running
   meas ac ugf_hz when loop_db=0 fall=1
   meas ac phase_ugf find loop_phase when loop_db=0 fall=1
   meas ac gain_10k_db find loop_db at=10k
-  if phase_ugf lt 999
+
+  * A loop that starts near 180 degrees feeds back positively, and its
+  * margin read the usual way would look healthy.
+  let negative_feedback = abs(loop_phase[0]) lt 45
+  if (phase_ugf lt 999) and negative_feedback
     let pm = 180 + phase_ugf
     echo "pm_deg = $&pm"
+  else
+    echo "no unity-gain crossing with negative feedback, no phase margin"
   end
 else
   echo "core carries no current at the operating point, no loop gain measured"

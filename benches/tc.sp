@@ -9,10 +9,12 @@ Rrange range_drive RANGE 1k
 Xdut VDD 0 RANGE VREF lepcurve
 Cload VREF 0 10p
 
-.nodeset v(xdut.xcore.ngate)=0.45 v(xdut.xcore.pbias)={vdd-0.8} v(xdut.pbias_c)={vdd-0.8}
-
 .control
 op
+
+* walk down to -40 C first, so the measured sweep starts from a converged point
+* and not from a 165 K jump
+dc temp 125 -40 -5
 dc temp -40 125 5
 let idd = -i(Vsupply)
 let idd_min_ua = vecmin(idd)*1e6

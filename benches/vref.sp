@@ -1,24 +1,25 @@
-lepcurve vref: VREF at the operating point
+lepcurve vref: settled VREF after a supply ramp
 .include spice/core.spice
 .include spice/lepcurve.spice
 
-Vsupply supply 0 {vdd}
+Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply VDD 1
-Vrange range_drive 0 {full_range*vdd}
+Vrange range_drive 0 pwl(0 0 10u {full_range*vdd})
 Rrange range_drive RANGE 1k
 Xdut VDD 0 RANGE VREF lepcurve
 Cload VREF 0 10p
 Vnominal nominal_level 0 {0.3*(1+full_range)}
 
-* start from the running state, never the zero-current one
-.nodeset v(xdut.xcore.ngate)=0.45 v(xdut.xcore.pbias)={vdd-0.8} v(xdut.pbias_c)={vdd-0.8}
-
+* a ramp and not an op run: some mismatch samples only reach the running state
+* through ngspice's transient fallback
+.save v(VREF) v(nominal_level) i(Vsupply)
 .control
-op
-let idd_ua = -i(Vsupply)*1e6
+tran 0.2u 150u
+let last = length(time)-1
+let idd_ua = -i(Vsupply)[last]*1e6
 if idd_ua > 1
-  let vref_v = v(VREF)
-  let vref_error_pct = (vref_v/v(nominal_level)-1)*100
+  let vref_v = v(VREF)[last]
+  let vref_error_pct = (vref_v/v(nominal_level)[last]-1)*100
   echo "vref_v = $&vref_v"
   echo "vref_error_pct = $&vref_error_pct"
   echo "idd_ua = $&idd_ua"

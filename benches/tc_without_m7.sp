@@ -1,0 +1,32 @@
+lepcurve tc without M7: the uncompensated curve
+.include build/review/without_m7.spice
+
+Vsupply supply 0 {vdd}
+Rsupply supply VDD 1
+Vrange range_drive 0 {full_range*vdd}
+Rrange range_drive RANGE 1k
+Xdut VDD 0 RANGE VREF lepcurve_without_m7
+Cload VREF 0 10p
+
+.control
+op
+
+* walk down to -40 C first, so the measured sweep starts from a converged point
+* and not from a 165 K jump
+dc temp 125 -40 -5
+dc temp -40 125 5
+let idd_min_ua = vecmin(-i(Vsupply))*1e6
+if idd_min_ua > 1
+  let v27 = v(VREF)[13]
+  let tc_ppm = (vecmax(v(VREF))-vecmin(v(VREF)))/v27/165*1e6
+  let vref_m40 = v(VREF)[0]
+  let vref_125 = v(VREF)[33]
+  echo "tc_ppm = $&tc_ppm"
+  echo "vref_27c_v = $&v27"
+  echo "vref_m40_v = $&vref_m40"
+  echo "vref_125_v = $&vref_125"
+else
+  echo "core current missing in the sweep: lowest $&idd_min_ua uA"
+end
+.endc
+.end
