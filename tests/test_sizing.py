@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "sizing.py"
 DEFAULT = ROOT / "scripts" / "sizing.toml"
 CASES = ROOT / "tests" / "cases"
+REFERENCE = CASES / "sizing_reference.toml"
 
 spec = importlib.util.spec_from_file_location("sizing", SCRIPT)
 sizing = importlib.util.module_from_spec(spec)
@@ -22,7 +23,7 @@ def run(*args):
 
 
 def write_variant(tmp_path, old, new):
-    text = DEFAULT.read_text()
+    text = REFERENCE.read_text()
     assert old in text
     path = tmp_path / "variant.toml"
     path.write_text(text.replace(old, new, 1))
@@ -108,8 +109,8 @@ def test_weights_need_a_falling_ctat_term():
 
 # default design
 
-def test_default_design_meets_its_own_conditions():
-    inputs = sizing.read_inputs(DEFAULT)
+def test_reference_design_meets_its_own_conditions():
+    inputs = sizing.read_inputs(REFERENCE)
     core = sizing.size_core(inputs)
     assert core["vnom"] == pytest.approx(0.6, rel=inputs.tolerance)
     assert abs(core["slope"]) < 2e-6
@@ -119,13 +120,21 @@ def test_default_design_meets_its_own_conditions():
 
 
 def test_buffer_by_hand():
-    inputs = sizing.read_inputs(DEFAULT)
+    inputs = sizing.read_inputs(REFERENCE)
     buffer = sizing.size_buffer(inputs, 1e-6)
     vt = 1.380649e-23 * 300.15 / 1.602176634e-19
     gm1 = inputs.tail_units * 1e-6 / 2 / (inputs.pmos_slope_factor * vt)
     assert buffer["gm1"] == pytest.approx(gm1)
     assert buffer["miller"] == pytest.approx(gm1 / (2 * math.pi * inputs.gbw))
     assert buffer["gm2"] == pytest.approx(2 * 2 * math.pi * 1e6 * 20e-12)
+
+
+def test_design_input_gives_the_schematic_m0():
+    # ctat.sch draws M0 at W/L = 1u/4u, and ptat.sch draws R1 as 14 units
+    inputs = sizing.read_inputs(DEFAULT)
+    core = sizing.size_core(inputs)
+    assert core["m0_ratio"] == pytest.approx(0.25, rel=0.01)
+    assert core["iptat"] == pytest.approx(0.0537846 / (14 * 18.36e3), rel=1e-3)
 
 
 def test_command_line_prints_the_table():

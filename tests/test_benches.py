@@ -1,0 +1,132 @@
+"""Known-answer tests of the measurement code in the bench decks, run on stand-ins."""
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+DEFAULTS = dict(vdd=3.3, full_range=1, cload="10p", slope_ppm=0, bow=0, t_vertex=27, line_pct=0,
+                r1_pct=0, hot_off=0, level=1, tau="5u", start=0, on=1, sign=1)
+
+
+def run_bench(tmp_path, bench, standin, **params):
+    """Runs benches/BENCH.sp with the stand-in in place of the circuit; returns figures and log."""
+    values = dict(DEFAULTS, **params)
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    body = [line for line in lines[1:] if not line.lower().startswith(".include spice/")]
+    deck = [lines[0], ".param " + " ".join(f"{k}={v}" for k, v in values.items()),
+            (CASES / standin).read_text(), *body]
+    (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=120)
+    log = result.stdout + result.stderr
+    figures = {name: float(number) for name, number in
+               re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)\s*$", log, re.M)}
+    return figures, log
+
+
+def box_ppm(values, v27):
+    return (max(values) - min(values)) / v27 / 165 * 1e6
+
+
+# tc
+
+def test_tc_linear_slope(tmp_path):
+    figures, _ = run_bench(tmp_path, "tc", "standin_tc_line.sp", slope_ppm=50)
+    assert figures["tc_ppm"] == pytest.approx(50, abs=0.1)
+
+
+def test_tc_negative_slope_reads_positive(tmp_path):
+    figures, _ = run_bench(tmp_path, "tc", "standin_tc_line.sp", slope_ppm=-50)
+    assert figures["tc_ppm"] == pytest.approx(50, abs=0.1)
+
+
+@pytest.mark.parametrize("vertex", [-40, 125])
+def test_tc_parabola_either_end(tmp_path, vertex):
+    bow = 1e-7
+    temps = range(-40, 126, 5)
+    curve = [0.6 + bow * (t - vertex) ** 2 for t in temps]
+    figures, _ = run_bench(tmp_path, "tc", "standin_tc_line.sp", bow=bow, t_vertex=vertex)
+    assert figures["tc_ppm"] == pytest.approx(box_ppm(curve, 0.6 + bow * (27 - vertex) ** 2), rel=1e-3)
+
+
+def test_tc_without_core_current_gives_no_figure(tmp_path):
+    figures, log = run_bench(tmp_path, "tc", "standin_tc_line.sp", slope_ppm=50, hot_off=1)
+    assert "tc_ppm" not in figures
+    assert "core current missing" in log
+
+
+# line
+
+@pytest.mark.parametrize("slope", [1, -1])
+def test_line_known_slope(tmp_path, slope):
+    figures, _ = run_bench(tmp_path, "line", "standin_tc_line.sp", line_pct=slope)
+    assert figures["line_pct_per_v"] == pytest.approx(1.0, abs=0.005)
+
+
+def test_line_vr1_change(tmp_path):
+    figures, _ = run_bench(tmp_path, "line", "standin_tc_line.sp", r1_pct=-0.2)
+    assert figures["vr1_change_pct"] == pytest.approx(0.2 * 1.9, abs=0.002)
+
+
+# function
+
+@pytest.mark.parametrize("level, full_range, error", [(0.95, 1, -5.0), (1.05, 1, 5.0), (0.5, 0, 0.0)])
+def test_function_error(tmp_path, level, full_range, error):
+    figures, _ = run_bench(tmp_path, "function", "standin_tc_line.sp", level=level, full_range=full_range)
+    assert figures["vref_error_pct"] == pytest.approx(error, abs=0.01)
+
+
+# startup
+
+@pytest.mark.parametrize("start, expected", [(0, 5 * math.log(100)), (1.5, 5 * math.log(50))])
+def test_startup_settling(tmp_path, start, expected):
+    figures, _ = run_bench(tmp_path, "startup", "standin_step.sp", start=start)
+    assert figures["settle_us"] == pytest.approx(expected, abs=0.2)
+
+
+def test_startup_dead_core_gives_no_figure(tmp_path):
+    figures, log = run_bench(tmp_path, "startup", "standin_step.sp", on=1e-6)
+    assert "settle_us" not in figures
+    assert "core carries no current" in log
+
+
+# stability
+
+def two_pole():
+    gain = lambda f: 1e4 / math.sqrt((1 + (f / 100) ** 2) * (1 + (f / 1e6) ** 2))
+    low, high = 1.0, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if gain(middle) > 1 else (low, middle)
+    margin = 180 - math.degrees(math.atan(low / 100) + math.atan(low / 1e6))
+    return low, margin, 20 * math.log10(gain(1e4))
+
+
+def test_stability_known_loop(tmp_path):
+    ugf, margin, gain_10k = two_pole()
+    figures, _ = run_bench(tmp_path, "stability", "standin_loop.sp")
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["ugf_hz"] == pytest.approx(ugf, rel=0.02)
+    assert figures["gain_10k_db"] == pytest.approx(gain_10k, abs=0.2)
+
+
+def test_stability_positive_feedback_gives_no_margin(tmp_path):
+    figures, _ = run_bench(tmp_path, "stability", "standin_loop.sp", sign=-1)
+    assert "pm_deg" not in figures
+
+
+def test_stability_dead_core_gives_no_figures(tmp_path):
+    figures, _ = run_bench(tmp_path, "stability", "standin_loop.sp", on=1e-6)
+    assert "pm_deg" not in figures and "ugf_hz" not in figures
+
+
+# a deck that cannot run
+
+def test_garbled_standin_fails(tmp_path):
+    figures, log = run_bench(tmp_path, "tc", "sizing_garbled.toml")
+    assert "tc_ppm" not in figures
