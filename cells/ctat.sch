@@ -58,7 +58,7 @@ C {sg13g2_pr/cap_cmim.sym} 1000 100 0 0 {name=Cc model=cap_cmim w=40e-6 l=40e-6 
 C {lab_pin.sym} 1000 70 0 0 {name=l29 lab=nd}
 C {lab_pin.sym} 1000 130 0 0 {name=l30 lab=VSS}
 T {dominant pole of the copy loop on nd,
-about 50 deg of margin at every corner} 1040 100 0 0 0.2 0.2 {}
+72 to 74 deg of margin at tt, ss_cold and ff_hot} 1040 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=Mld l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -430 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 980 -400 0 0 {name=l32 lab=pbias_c}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 1520 -430 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 1480 -400 0 0 {name=l36 lab=pbias_c}
 C {lab_pin.sym} 1520 -400 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 1520 -370 0 1 {name=l38 lab=xp}
-T {two units, Ictat = VG / R2 = 0.38 uA} 1560 -430 0 0 0.2 0.2 {}
+T {two units, Ictat = VG / R2 = 0.87 uA at tt} 1560 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -300 0 0 {name=Mpc[1:0] l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -330 0 1 {name=l39 lab=xp}
 C {lab_pin.sym} 1480 -300 0 0 {name=l40 lab=pcas}

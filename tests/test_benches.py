@@ -16,7 +16,7 @@ def run_bench(tmp_path, bench, standin, **params):
     """Runs benches/BENCH.sp with the stand-in in place of the circuit; returns figures and log."""
     values = dict(DEFAULTS, **params)
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    body = [line for line in lines[1:] if not line.lower().startswith(".include spice/")]
+    body = [line for line in lines[1:] if not line.lower().startswith((".include spice/", ".include build/"))]
     deck = [lines[0], ".param " + " ".join(f"{k}={v}" for k, v in values.items()),
             (CASES / standin).read_text(), *body]
     (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
@@ -130,3 +130,23 @@ def test_stability_dead_core_gives_no_figures(tmp_path):
 def test_garbled_standin_fails(tmp_path):
     figures, log = run_bench(tmp_path, "tc", "sizing_garbled.toml")
     assert "tc_ppm" not in figures
+
+
+# ctat copy loop, where neither side of the break is low impedance
+
+def test_ctat_loop_known_loop(tmp_path):
+    gain = lambda f: 5e3 / math.sqrt((1 + (f / 100) ** 2) * (1 + (f / 1e6) ** 2))
+    low, high = 1.0, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if gain(middle) > 1 else (low, middle)
+    margin = 180 - math.degrees(math.atan(low / 100) + math.atan(low / 1e6))
+    figures, _ = run_bench(tmp_path, "ctat_loop", "standin_ctat_loop.sp")
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["ugf_hz"] == pytest.approx(low, rel=0.02)
+    assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(5e3), abs=0.1)
+
+
+def test_ctat_loop_positive_feedback_gives_no_margin(tmp_path):
+    figures, _ = run_bench(tmp_path, "ctat_loop", "standin_ctat_loop.sp", sign=-1)
+    assert "pm_deg" not in figures

@@ -1,0 +1,23 @@
+* Stand-ins for the opened core, mux and buffer. The loop's driver has a
+* 100 kohm output resistance and its load 100 kohm to ground, so the true loop
+* gain is half the source's: a0/2 with poles at 100 Hz and 1 MHz.
+.subckt core_open VDD VSS pbias_c tap_full tap_half vr2 vfb
+Egain n1 VSS vfb VSS {-sign*1e4}
+R1 n1 n2 1k
+C1 n2 VSS 1.5915494e-6
+Ebuf n3 VSS n2 VSS 1
+R2 n3 n4 1k
+C2 n4 VSS 1.5915494e-10
+Rdrive n4 vr2 100k
+Rload vfb VSS 100k
+Vfull tap_full VSS 0.6
+Vhalf tap_half VSS 0.3
+Rsupply VDD VSS {330k/on}
+Rpbias pbias_c VSS 1meg
+.ends core_open
+.subckt mux VDD VSS RANGE tap_full tap_half vin
+Rsel tap_full vin 1
+.ends mux
+.subckt buffer VDD VSS vin vfb VREF pbias_c
+Eout VREF VSS vin VSS 1
+.ends buffer
