@@ -51,7 +51,9 @@ the run that now covers it. A second review of the plan added two cases
      - Row ``startup``: at most 23.2 us at ss_cold. ``make review``: after a
        1 ms ramp and after a dip to 1.0 V, VREF is 0.5979 V at tt and
        0.6220 V at ss_cold (both as after the 10 us ramp), V(R2) 0.642 V and
-       0.709 V, injector gate 11 mV and 0.5 mV (off).
+       0.709 V, injector gate 11 mV and 0.5 mV (off). V(R2) and the
+       injector's gate voltage stand in for I(R2) and the injector current,
+       which the benches do not probe.
    * - DR5
      - DIBL of M2 moves V(R1) by about 5 mV from 1.7 to 3.6 V, 2 %/V alone.
      - high
@@ -83,7 +85,8 @@ the run that now covers it. A second review of the plan added two cases
      - The plan counted 130 simulations where the rows give about 160.
      - medium
      - Counts per row in the architecture. Mismatch samples are short runs.
-     - The whole run has 162 simulations and took 47 s on 8 cores.
+     - The whole run has 162 simulations (165 with the ctat_loop bench) and
+       took 57 s on 8 cores in a clean clone (.ci/run, 63 s in all).
    * - DR10
      - The 0.3 V range has half the TC budget, and buffer drift takes a
        quarter of it.

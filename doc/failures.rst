@@ -62,6 +62,20 @@ only conducts once the cascodes are biased and the CTAT loop runs. A second
 injector pulls pcas down with pbias. The core now starts at every corner, with
 VREF settled 18 us after the ramp at ss_cold.
 
+A wrong operating point from a guessed nodeset
+----------------------------------------------
+The first benches started their op runs from a .nodeset of the tt solution
+(pbias and pbias_c 0.8 V below VDD). At ff_hot and 1.7 V that guess pushed
+ngspice into its transient fallback, and the first point of the temperature
+sweep landed on an unconverged state 4.4 mV below the true one, which read as
+200 ppm/C in the 0.3 V range. Without the nodeset the same op converges
+directly and the box is 107 ppm/C, so the nodesets were removed (the start-up
+circuit leaves no zero-current solution to avoid). The DC sweeps also walk
+down to their first point before the measured sweep.
+One mismatch sample of the vref bench (sample 18, tt, 0.3 V range) then failed
+its op run with "timestep too small" in the transient fallback. The vref bench
+now takes VREF at the end of a 150 us ramp transient, like the function bench.
+
 Bench faults
 ------------
 - ngspice's .control section cannot read .param values, so the nominal VREF is

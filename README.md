@@ -86,8 +86,8 @@ built yet.
 built yet and fail.
 
 The test command is `make test`, which `.ci/run` calls after installing what it
-needs. The whole signoff run has 162 simulations and takes about 50 s on
-8 cores.
+needs. In a clean clone on 8 cores the signoff run took 57 s for 165
+simulations, and the whole of `.ci/run` 63 s.
 
 ## Layout of the repository
 
