@@ -97,8 +97,8 @@ def test_startup_dead_core_gives_no_figure(tmp_path):
 
 # stability
 
-def two_pole():
-    gain = lambda f: 1e4 / math.sqrt((1 + (f / 100) ** 2) * (1 + (f / 1e6) ** 2))
+def two_pole(a0=1e4):
+    gain = lambda f: a0 / math.sqrt((1 + (f / 100) ** 2) * (1 + (f / 1e6) ** 2))
     low, high = 1.0, 1e9
     for _ in range(200):
         middle = math.sqrt(low * high)
@@ -135,15 +135,10 @@ def test_garbled_standin_fails(tmp_path):
 # ctat copy loop, where neither side of the break is low impedance
 
 def test_ctat_loop_known_loop(tmp_path):
-    gain = lambda f: 5e3 / math.sqrt((1 + (f / 100) ** 2) * (1 + (f / 1e6) ** 2))
-    low, high = 1.0, 1e9
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if gain(middle) > 1 else (low, middle)
-    margin = 180 - math.degrees(math.atan(low / 100) + math.atan(low / 1e6))
+    ugf, margin, _ = two_pole(5e3)
     figures, _ = run_bench(tmp_path, "ctat_loop", "standin_ctat_loop.sp")
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
-    assert figures["ugf_hz"] == pytest.approx(low, rel=0.02)
+    assert figures["ugf_hz"] == pytest.approx(ugf, rel=0.02)
     assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(5e3), abs=0.1)
 
 
