@@ -29,7 +29,7 @@ C {lab_pin.sym} 220 -230 0 1 {name=l9 lab=ngate}
 C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=ncas}
 C {lab_pin.sym} 220 -200 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 220 -170 0 1 {name=l12 lab=d1}
-T {holds M1's drain near 0.25 V} 260 -230 0 0 0.2 0.2 {}
+T {holds M1's drain near 0.2 V} 260 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=M1 l=2u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l13 lab=d1}
 C {lab_pin.sym} 180 -100 0 0 {name=l14 lab=ngate}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 1380 -100 0 0 {name=l48 lab=ncas}
 C {lab_pin.sym} 1420 -100 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 1420 -70 0 1 {name=l50 lab=VSS}
 T {weak diode puts ncas about
-0.25 V above M1's gate} 1460 -130 0 0 0.2 0.2 {}
+0.3 V above M1's gate} 1460 -130 0 0 0.2 0.2 {}
 T {wire-load estimates, 5 fF a net} 1000 40 0 0 0.3 0.3 {}
 C {capa.sym} 1000 120 0 0 {name=Cw1 m=1 value=5f}
 C {lab_pin.sym} 1000 90 0 1 {name=l51 lab=d1}

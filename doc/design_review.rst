@@ -57,7 +57,7 @@ the run that now covers it. A second review of the plan added two cases
    * - DR5
      - DIBL of M2 moves V(R1) by about 5 mV from 1.7 to 3.6 V, 2 %/V alone.
      - high
-     - NMOS cascodes hold M1 and M2's drains near 0.25 V, L = 2 um.
+     - NMOS cascodes hold M1 and M2's drains near 0.2 V, L = 2 um.
      - Row ``line_vr1``: V(R1) moves 0.24%, 0.28% and 0.18% (tt, ss_cold,
        ff_hot). Row ``line_regulation``: at most 0.092 %/V.
    * - DR6
