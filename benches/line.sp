@@ -12,9 +12,6 @@ Vnominal nominal_level 0 {0.3*(1+full_range)}
 
 .control
 op
-
-* walk down to 1.7 V first, so the measured sweep starts from a converged point
-dc Vsupply 3.6 1.7 -0.05
 dc Vsupply 1.7 3.6 0.05
 let nominal = v(nominal_level)[0]
 let idd_min_ua = vecmin(-i(Vsupply))*1e6

@@ -11,10 +11,6 @@ Cload VREF 0 10p
 
 .control
 op
-
-* walk down to -40 C first, so the measured sweep starts from a converged point
-* and not from a 165 K jump
-dc temp 125 -40 -5
 dc temp -40 125 5
 let idd = -i(Vsupply)
 let idd_min_ua = vecmin(idd)*1e6

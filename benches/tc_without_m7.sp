@@ -10,10 +10,6 @@ Cload VREF 0 10p
 
 .control
 op
-
-* walk down to -40 C first, so the measured sweep starts from a converged point
-* and not from a 165 K jump
-dc temp 125 -40 -5
 dc temp -40 125 5
 let idd_min_ua = vecmin(-i(Vsupply))*1e6
 if idd_min_ua > 1

@@ -70,8 +70,7 @@ ngspice into its transient fallback, and the first point of the temperature
 sweep landed on an unconverged state 4.4 mV below the true one, which read as
 200 ppm/C in the 0.3 V range. Without the nodeset the same op converges
 directly and the box is 107 ppm/C, so the nodesets were removed (the start-up
-circuit leaves no zero-current solution to avoid). The DC sweeps also walk
-down to their first point before the measured sweep.
+circuit leaves no zero-current solution to avoid).
 One mismatch sample of the vref bench (sample 18, tt, 0.3 V range) then failed
 its op run with "timestep too small" in the transient fallback. The vref bench
 now takes VREF at the end of a 150 us ramp transient, like the function bench.
