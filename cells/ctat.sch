@@ -87,22 +87,3 @@ C {lab_pin.sym} 1520 -80 0 0 {name=l45 lab=vg_tap,r2b[20:0]}
 C {lab_pin.sym} 1520 -20 0 0 {name=l46 lab=r2b[20:0],VSS}
 T {R2 = 40 units (734 k). vg_tap sits 22 units up,
 so M7's gate is 0.55 VG and follows the NMOS threshold} 1560 -100 0 0 0.2 0.2 {}
-T {wire-load estimates, 5 fF a net} 200 200 0 0 0.3 0.3 {}
-C {capa.sym} 200 280 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 200 250 0 1 {name=l47 lab=f0}
-C {lab_pin.sym} 200 310 0 1 {name=l48 lab=VSS}
-C {capa.sym} 300 280 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 300 250 0 1 {name=l49 lab=vg}
-C {lab_pin.sym} 300 310 0 1 {name=l50 lab=VSS}
-C {capa.sym} 400 280 0 0 {name=Cw3 m=1 value=5f}
-C {lab_pin.sym} 400 250 0 1 {name=l51 lab=f1}
-C {lab_pin.sym} 400 310 0 1 {name=l52 lab=VSS}
-C {capa.sym} 500 280 0 0 {name=Cw4 m=1 value=5f}
-C {lab_pin.sym} 500 250 0 1 {name=l53 lab=nd}
-C {lab_pin.sym} 500 310 0 1 {name=l54 lab=VSS}
-C {capa.sym} 600 280 0 0 {name=Cw5 m=1 value=5f}
-C {lab_pin.sym} 600 250 0 1 {name=l55 lab=xp}
-C {lab_pin.sym} 600 310 0 1 {name=l56 lab=VSS}
-C {capa.sym} 700 280 0 0 {name=Cw6 m=1 value=5f}
-C {lab_pin.sym} 700 250 0 1 {name=l57 lab=vr2}
-C {lab_pin.sym} 700 310 0 1 {name=l58 lab=VSS}

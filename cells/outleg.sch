@@ -52,10 +52,3 @@ C {lab_pin.sym} 1420 -300 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1420 -270 0 1 {name=l24 lab=VSS}
 T {subthreshold leak, under 0.1% of the R3 current
 below 60 C. Width set by the box fit at tt} 1460 -330 0 0 0.2 0.2 {}
-T {wire-load estimates, 5 fF a net} 200 -100 0 0 0.3 0.3 {}
-C {capa.sym} 200 -20 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 200 -50 0 1 {name=l25 lab=xa}
-C {lab_pin.sym} 200 10 0 1 {name=l26 lab=VSS}
-C {capa.sym} 300 -20 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 300 -50 0 1 {name=l27 lab=xc}
-C {lab_pin.sym} 300 10 0 1 {name=l28 lab=VSS}

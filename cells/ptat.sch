@@ -89,22 +89,3 @@ C {lab_pin.sym} 1420 -100 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 1420 -70 0 1 {name=l50 lab=VSS}
 T {weak diode puts ncas about
 0.3 V above M1's gate} 1460 -130 0 0 0.2 0.2 {}
-T {wire-load estimates, 5 fF a net} 1000 40 0 0 0.3 0.3 {}
-C {capa.sym} 1000 120 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 1000 90 0 1 {name=l51 lab=d1}
-C {lab_pin.sym} 1000 150 0 1 {name=l52 lab=VSS}
-C {capa.sym} 1100 120 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 1100 90 0 1 {name=l53 lab=d2}
-C {lab_pin.sym} 1100 150 0 1 {name=l54 lab=VSS}
-C {capa.sym} 1200 120 0 0 {name=Cw3 m=1 value=5f}
-C {lab_pin.sym} 1200 90 0 1 {name=l55 lab=s2}
-C {lab_pin.sym} 1200 150 0 1 {name=l56 lab=VSS}
-C {capa.sym} 1300 120 0 0 {name=Cw4 m=1 value=5f}
-C {lab_pin.sym} 1300 90 0 1 {name=l57 lab=x3}
-C {lab_pin.sym} 1300 150 0 1 {name=l58 lab=VSS}
-C {capa.sym} 1400 120 0 0 {name=Cw5 m=1 value=5f}
-C {lab_pin.sym} 1400 90 0 1 {name=l59 lab=x4}
-C {lab_pin.sym} 1400 150 0 1 {name=l60 lab=VSS}
-C {capa.sym} 1500 120 0 0 {name=Cw6 m=1 value=5f}
-C {lab_pin.sym} 1500 90 0 1 {name=l61 lab=ncas}
-C {lab_pin.sym} 1500 150 0 1 {name=l62 lab=VSS}

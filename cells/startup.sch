@@ -58,13 +58,3 @@ C {lab_pin.sym} 1320 -200 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1320 -170 0 1 {name=l32 lab=VSS}
 T {pulls pcas down too: with ngate low its own
 bias is off and the cascodes would stay shut at ss, 1.7 V} 1360 -230 0 0 0.2 0.2 {}
-C {capa.sym} 400 -20 0 0 {name=Cw3 m=1 value=5f}
-C {lab_pin.sym} 400 -50 0 1 {name=l33 lab=xs}
-C {lab_pin.sym} 400 10 0 1 {name=l34 lab=VSS}
-T {wire-load estimates, 5 fF a net} 200 -100 0 0 0.3 0.3 {}
-C {capa.sym} 200 -20 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 200 -50 0 1 {name=l25 lab=sense}
-C {lab_pin.sym} 200 10 0 1 {name=l26 lab=VSS}
-C {capa.sym} 300 -20 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 300 -50 0 1 {name=l27 lab=sg}
-C {lab_pin.sym} 300 10 0 1 {name=l28 lab=VSS}
