@@ -34,24 +34,27 @@ C {lab_pin.sym} 620 -230 0 1 {name=l13 lab=sg}
 C {lab_pin.sym} 580 -200 0 0 {name=l14 lab=sense}
 C {lab_pin.sym} 620 -200 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 620 -170 0 1 {name=l16 lab=VSS}
-T {8x the sense diode: sinks over 3x
-the pull-up at every crossing} 660 -230 0 0 0.2 0.2 {}
+T {8x the sense diode: sinks 9 to 300 times
+the pull-up once running} 660 -230 0 0 0.2 0.2 {}
 T {release and injector} 800 -640 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=Mpu l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -430 0 1 {name=l17 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=Mpu[3:0] l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -430 0 1 {name=l17 lab=VDD,pu[2:0]}
 C {lab_pin.sym} 580 -400 0 0 {name=l18 lab=ngate}
 C {lab_pin.sym} 620 -400 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 620 -370 0 1 {name=l20 lab=sg}
-T {weak pull-up. Its gate on ngate turns it fully on
-in the zero state and keeps |VGS| under 3.3 V once running} 660 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -200 0 0 {name=Minj l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -370 0 1 {name=l20 lab=pu[2:0],sg}
+T {weak pull-up, four 0.5u/40u in series: 0.21 uA standing at tt,
+release ratio 9 or more at every corner and crossing. Its gate
+on ngate turns it fully on in the zero state} 660 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -200 0 0 {name=Minj l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 1 {name=l21 lab=pbias}
 C {lab_pin.sym} 980 -200 0 0 {name=l22 lab=sg}
 C {lab_pin.sym} 1020 -200 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1020 -170 0 1 {name=l24 lab=VSS}
-T {pulls pbias down while sg is high,
-long L bounds the kick} 1060 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -200 0 0 {name=Minjc l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {pulls pbias down while sg is high. L = 20u bounds the
+kick: with L = 4u it drove the CTAT loop so far past its
+point at ss, -40 C, 3.6 V that it collapsed on release
+and the injector fired again, at about 1 MHz} 1060 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -200 0 0 {name=Minjc l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -230 0 1 {name=l29 lab=pcas}
 C {lab_pin.sym} 1280 -200 0 0 {name=l30 lab=sg}
 C {lab_pin.sym} 1320 -200 0 1 {name=l31 lab=VSS}
