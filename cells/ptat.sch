@@ -29,7 +29,9 @@ C {lab_pin.sym} 220 -230 0 1 {name=l9 lab=ngate}
 C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=ncas}
 C {lab_pin.sym} 220 -200 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 220 -170 0 1 {name=l12 lab=d1}
-T {holds M1's drain near 0.2 V} 260 -230 0 0 0.2 0.2 {}
+T {holds M1's drain at 0.14 to 0.27 V, cold to hot.
+At ff, 125 C it enters triode (VDS 33 mV), which is harmless:
+its drain is ngate, set by M1's VGS and not by VDD} 260 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=M1 l=2u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l13 lab=d1}
 C {lab_pin.sym} 180 -100 0 0 {name=l14 lab=ngate}
@@ -76,7 +78,8 @@ C {lab_pin.sym} 1020 -130 0 1 {name=l39 lab=pcas}
 C {lab_pin.sym} 980 -100 0 0 {name=l40 lab=ngate}
 C {lab_pin.sym} 1020 -100 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 1020 -70 0 1 {name=l42 lab=VSS}
-T {copy of M1 sinks Iptat} 1060 -130 0 0 0.2 0.2 {}
+T {copy of M1 sinks Iptat, 15% more at tt
+because its drain sits at pcas, not near 0.15 V} 1060 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -400 0 0 {name=Mb3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -430 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 1380 -400 0 0 {name=l44 lab=pbias}
@@ -87,5 +90,6 @@ C {lab_pin.sym} 1420 -130 0 1 {name=l47 lab=ncas}
 C {lab_pin.sym} 1380 -100 0 0 {name=l48 lab=ncas}
 C {lab_pin.sym} 1420 -100 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 1420 -70 0 1 {name=l50 lab=VSS}
-T {weak diode puts ncas about
-0.3 V above M1's gate} 1460 -130 0 0 0.2 0.2 {}
+T {weak diode puts ncas 0.19 V above
+Mc1's VGS at tt. A wider one brings d1 lower,
+and V(R1) then follows VDD (0.6% at ss_cold)} 1460 -130 0 0 0.2 0.2 {}
