@@ -11,9 +11,20 @@ Cload VREF 0 10p
 .control
 op
 dc temp -40 125 5
+set sweep = $curplot
+
+* 27 C is off the 5 C grid, so a one-point sweep after the main one gives it
+dc temp 27 27 1
+let points_27 = length(v(VREF))
+let idd_27_ua = -i(Vsupply)*1e6
+let vref_27 = v(VREF)
+set points_27 = "$&points_27"
+set idd_27_ua = "$&idd_27_ua"
+set v27 = "$&vref_27"
+setplot $sweep
 let idd_min_ua = vecmin(-i(Vsupply))*1e6
-if idd_min_ua > 1
-  let v27 = v(VREF)[13]
+let v27 = $v27
+if idd_min_ua > 1 and $idd_27_ua > 1 and $points_27 = 1
   let tc_ppm = (vecmax(v(VREF))-vecmin(v(VREF)))/v27/165*1e6
   let vref_m40 = v(VREF)[0]
   let vref_125 = v(VREF)[33]

@@ -12,13 +12,13 @@ DEFAULTS = dict(vdd=3.3, full_range=1, cload="10p", slope_ppm=0, bow=0, t_vertex
                 r1_pct=0, hot_off=0, level=1, tau="5u", start=0, on=1, sign=1)
 
 
-def run_bench(tmp_path, bench, standin, **params):
+def run_bench(tmp_path, bench, standin, top="lepcurve", **params):
     """Runs benches/BENCH.sp with the stand-in in place of the circuit; returns figures and log."""
     values = dict(DEFAULTS, **params)
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith((".include spice/", ".include build/"))]
-    deck = [lines[0], ".param " + " ".join(f"{k}={v}" for k, v in values.items()),
-            (CASES / standin).read_text(), *body]
+    circuit = (CASES / standin).read_text().replace(".subckt lepcurve ", f".subckt {top} ")
+    deck = [lines[0], ".param " + " ".join(f"{k}={v}" for k, v in values.items()), circuit, *body]
     (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
@@ -45,9 +45,19 @@ def test_tc_negative_slope_reads_positive(tmp_path):
     assert figures["tc_ppm"] == pytest.approx(50, abs=0.1)
 
 
+# The stand-in's VREF at 25 C is 1% below its value at 27 C, so reading the wrong point fails.
+@pytest.mark.parametrize("bench, top", [("tc", "lepcurve"), ("tc_without_m7", "lepcurve_without_m7")])
+def test_tc_takes_27c_exactly(tmp_path, bench, top):
+    slope = 5000e-6
+    curve = [0.6 * (1 + slope * (t - 27)) for t in range(-40, 126, 5)]
+    figures, _ = run_bench(tmp_path, bench, "standin_tc_line.sp", top=top, slope_ppm=slope * 1e6)
+    assert figures["vref_27c_v"] == pytest.approx(0.6, rel=1e-5)
+    assert figures["tc_ppm"] == pytest.approx(box_ppm(curve, 0.6), rel=1e-4)
+
+
 @pytest.mark.parametrize("vertex", [-40, 125])
 def test_tc_parabola_either_end(tmp_path, vertex):
-    bow = 1e-7
+    bow = 1e-5
     temps = range(-40, 126, 5)
     curve = [0.6 + bow * (t - vertex) ** 2 for t in temps]
     figures, _ = run_bench(tmp_path, "tc", "standin_tc_line.sp", bow=bow, t_vertex=vertex)
