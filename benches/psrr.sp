@@ -4,7 +4,7 @@ lepcurve psrr: supply rejection at the buffer output
 
 Vsupply supply 0 dc {vdd} ac 1
 Rsupply supply VDD 1
-Vrange range_drive 0 {full_range*vdd}
+Erange range_drive 0 supply 0 {full_range}
 Rrange range_drive RANGE 1k
 Xdut VDD 0 RANGE VREF lepcurve
 Cload VREF 0 10p

@@ -9,7 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 DEFAULTS = dict(vdd=3.3, full_range=1, cload="10p", slope_ppm=0, bow=0, t_vertex=27, line_pct=0,
-                r1_pct=0, hot_off=0, level=1, tau="5u", start=0, on=1, sign=1)
+                r1_pct=0, hot_off=0, level=1, tau="5u", start=0, on=1, sign=1,
+                supply_gain=0.01, range_gain=0, tap_gain=0.005, pole_hz=1e9)
 
 
 def run_bench(tmp_path, bench, standin, top="lepcurve", **params):
@@ -81,6 +82,27 @@ def test_line_known_slope(tmp_path, slope):
 def test_line_vr1_change(tmp_path):
     figures, _ = run_bench(tmp_path, "line", "standin_tc_line.sp", r1_pct=-0.2)
     assert figures["vr1_change_pct"] == pytest.approx(0.2 * 1.9, abs=0.002)
+
+
+# psrr
+
+def test_psrr_known_gain_at_10k(tmp_path):
+    figures, _ = run_bench(tmp_path, "psrr", "standin_psrr.sp", pole_hz=1e4)
+    assert figures["psrr_10k_db"] == pytest.approx(40 + 10 * math.log10(2), abs=0.02)
+    assert figures["psrr_tap_full_10k_db"] == pytest.approx(-20 * math.log10(0.005), abs=0.02)
+
+
+# RANGE high is the supply, so its share of the ripple reaches VREF in the 0.6 V range only
+@pytest.mark.parametrize("full_range, gain", [(1, 0.03), (0, 0.01)])
+def test_psrr_range_follows_supply(tmp_path, full_range, gain):
+    figures, _ = run_bench(tmp_path, "psrr", "standin_psrr.sp", full_range=full_range, range_gain=0.02)
+    assert figures["psrr_10k_db"] == pytest.approx(-20 * math.log10(gain), abs=0.02)
+
+
+def test_psrr_dead_core_gives_no_figure(tmp_path):
+    figures, log = run_bench(tmp_path, "psrr", "standin_psrr.sp", on=1e-6)
+    assert "psrr_10k_db" not in figures
+    assert "core carries no current" in log
 
 
 # function
