@@ -64,6 +64,9 @@ review: netlists build/review/without_m7.spice
 		signoff sim $(CONFIG) dip --corner $$corner --at full_range=1; \
 	done 2>&1 | tee build/review/dr4.log
 	signoff sim $(CONFIG) stability --corner ff_hot --at vdd=1.7 2>&1 | tee build/review/dr6.log
+	for range in 0 1; do \
+		signoff sim $(CONFIG) stress --corner ff_hot --at full_range=$$range; \
+	done 2>&1 | tee build/review/dr8.log
 
 layout lvs model-check datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1

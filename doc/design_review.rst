@@ -79,8 +79,17 @@ the run that now covers it. A second review of the plan added two cases
      - medium
      - The start-up pull-up's gate sits on ngate. Only the RANGE inverters
        keep the full supply.
-     - Not built: the stress bench is on the pending list. The mux's
-       tap_half switch reaches 3.30 V at 3.6 V (mux scratch run, ff_hot).
+     - Bench ``stress``, no row yet (``make review``, ff_hot). Over a 10 us
+       ramp to 3.6 V and at the settled end, the RANGE inverters reach
+       3.60 V. Of the other devices, the tap_half switch reaches 3.308 V
+       |VGS| (MP4 at 0.6 V, MN4 at 0.3 V), 8 mV over the 3.3 V VGS rating
+       at 27 C (SG13G2 Process Specification, Rev. 1.2, Sections 2.4 and
+       2.5), and the start-up pull-up MPu reaches 3.59 V |VDS|, over the
+       3.3 V drain-source maximum in the header of the kit's hv MOS model
+       library. The VGS rating holds for L of at least 0.6 um (NMOS) and
+       0.5 um (PMOS), and the inverter device MN2 has L = 0.5 um. At ss,
+       -40 C and 3.6 V (a scratch corner) the core does not settle: VREF
+       moves by 0.21 V over the last 50 us and the bench fails.
    * - DR9
      - The plan counted 130 simulations where the rows give about 160.
      - medium

@@ -69,8 +69,8 @@ and the IHP SG13G2 kit under $PDK_ROOT. `signoff run` judges every row of
 signoff/lepcurve.toml. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. The run ends in SIGNOFF OPEN today, which means that everything
 that failed stands in signoff/pending: the model, the layout and its analog
-configuration, the datasheet, the planted faults and the stress bench are not
-built yet.
+configuration, the datasheet and the planted faults are not built yet, and the
+stress bench has no row yet.
 
 ## Use
 
@@ -79,7 +79,7 @@ built yet.
 | `make typ` | the whole circuit at tt, both ranges, VREF and supply current |
 | `make sweep VDD=1.7` | the benches at every corner with the supply set to VDD |
 | `make test` | pytest, then `signoff run` on each configuration in signoff/, then signoff/pending |
-| `make review` | design-review runs that are too long for CI (slow ramp, supply dip, TC without M7) |
+| `make review` | design-review runs outside CI (slow ramp, supply dip, TC without M7, device stress) |
 | `make sizing` | the hand sizing of the core and buffer (scripts/sizing.py) |
 
 `make layout`, `make lvs`, `make model-check` and `make datasheet` are not
