@@ -1,0 +1,595 @@
+# lepcurve core: ptat, ctat, outleg and startup, drawn with the kit's device
+# generators and hand-placed wiring.
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+#
+# writes $LAYOUT_OUT/core.mag and core_magic.gds (default build/layout); `make layout`
+# then adds the rhigh layers that Magic leaves out and writes build/layout/core.gds.
+#
+# Floorplan (y up):
+#
+#   nwell tie strip (VDD)
+#   PMOS row, gates down                          wiring: metal2 down
+#   ---- main channel: one metal3 track per net, as listed in main_tracks ----
+#   PTAT array | NMOS row, gates up | Cc | R1/R2/R3 array   wiring: metal4 up
+#
+# Every terminal runs straight to its net's track in the channel next to it:
+# metal2 from the PMOS above, metal4 from everything below.  The PTAT array and
+# the resistor array have channels of their own between their rows, joined to
+# the main channel by risers.  Positions follow from the generated cells'
+# sizes; the script stops if two vertical wires of different nets would touch.
+#
+# To change a size, edit its row in `devices` (W and L in um, W is the total
+# width, nf the fingers); to add a device, add a row with its nets and its row
+# (prow or nrow), and add a track to main_tracks for any new net.  Then
+# `make layout lvs`.
+
+set out [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+
+# ---------------------------------------------------------------- device table
+#   name   type W    L   nf  drain     gate     source   row
+set devices {
+    M3     p    4    4   1   x3        pbias    VDD      prow
+    M5     p    8    1   1   ngate     pcas     x3       prow
+    M4     p    4    4   1   x4        pbias    VDD      prow
+    M6     p    8    1   1   pbias     pcas     x4       prow
+    Mb3    p    4    4   1   ncas      pbias    VDD      prow
+    Mb2    p    1    8   1   pcas      pcas     VDD      prow
+    Mf0    p    2    4   1   f0        pbias    VDD      prow
+    Mf0c   p    8    1   1   vg        pcas     f0       prow
+    Mf1    p    2    4   1   f1        pbias    VDD      prow
+    Mf1c   p    8    1   1   nd        pcas     f1       prow
+    Mld    p    4    4   1   pbias_c   pbias_c  VDD      prow
+    Mp0    p    4    4   1   xp        pbias_c  VDD      prow
+    Mpc0   p    8    1   1   vr2       pcas     xp       prow
+    Mp1    p    4    4   1   xp        pbias_c  VDD      prow
+    Mpc1   p    8    1   1   vr2       pcas     xp       prow
+    Map    p    4    4   1   xa        pbias    VDD      prow
+    Mapc   p    8    1   1   tap_full  pcas     xa       prow
+    Mac0   p    4    4   1   xc        pbias_c  VDD      prow
+    Macc0  p    8    1   1   tap_full  pcas     xc       prow
+    Mac1   p    4    4   1   xc        pbias_c  VDD      prow
+    Macc1  p    8    1   1   tap_full  pcas     xc       prow
+    Msc    p    4    4   1   xs        pbias_c  VDD      prow
+    Mscc   p    8    1   1   sense     pcas     xs       prow
+    Mpu    p    0.5  50  1   sg        ngate    VDD      prow
+    Mb1    n    80   2   4   pcas      ngate    VSS      nrow
+    Mc1    n    20   1   1   ngate     ncas     d1       nrow
+    Mc2    n    20   1   1   pbias     ncas     d2       nrow
+    Mb4    n    1    8   1   ncas      ncas     VSS      nrow
+    M0     n    1    4   1   vg        vg       VSS      nrow
+    M0r    n    1    4   1   nd        vr2      VSS      nrow
+    Minv   n    1    8   1   pbias_c   nd       VSS      nrow
+    M7     n    0.5  2   1   tap_full  vg_tap   VSS      nrow
+    Msn    n    2    2   1   sense     sense    VSS      nrow
+    Mrel   n    16   2   1   sg        sense    VSS      nrow
+    Minj   n    0.5  4   1   pbias     sg       VSS      nrow
+    Minjc  n    0.5  4   1   pcas      sg       VSS      nrow
+}
+
+# PTAT pair: one unit size for M1, the eight M2 units and the dummies around
+# them.  Map rows run top to bottom: 1 = M1, 2 = an M2 unit, d = dummy.
+#   unit: type W   L  nf
+set ptat_unit {n 80 2 4}
+set ptat_map {
+    {d d d d d}
+    {d 2 2 2 d}
+    {d 2 1 2 d}
+    {d 2 2 2 d}
+    {d d d d d}
+}
+#               drain gate   source
+set ptat_role(1) {d1    ngate  VSS}
+set ptat_role(2) {d2    ngate  s2}
+set ptat_role(d) {VSS   VSS    VSS}
+
+# Resistors: rhigh unit segments, w 0.5 um, l 6.1 um, in one interleaved row.
+# A = R1 (14, s2 to VSS), B = R2b (22, vg_tap to VSS), C = R2a (18, vr2 to
+# vg_tap), D = R3b (15, tap_half to VSS), E = R3a (15, tap_full to tap_half).
+# A, B and C are mirror-symmetric about the centre, D and E are each other's
+# mirror image, so every centroid lies within 0.04 of a pitch of the centre.
+set res_unit {0.5 6.1}
+set res_order DBCAEBCDABECDBAECBEABCDEBCDABECDBACEBDACBDEBCAEBDCABECDBAECBDECBADBCDABECDBAECBDACBE
+set res_dummies 2
+#              start     end       first terminal
+set res_chain(A) {VSS      s2        top}
+set res_chain(B) {VSS      vg_tap    top}
+set res_chain(C) {vg_tap   vr2       top}
+set res_chain(D) {VSS      tap_half  bottom}
+set res_chain(E) {tap_half tap_full  top}
+
+# cap_cmim from nd (top plate) to VSS
+set cap_size {40 40}
+
+# tracks of the main channel, bottom to top
+set main_tracks {VSS tap_half tap_full vg_tap s2 d2 d1 ncas ngate sg sense vr2 nd vg
+                 xs xc xa xp f1 f0 x4 x3 pbias_c pcas pbias VDD}
+
+# ports and the inner nets that the benches probe, labelled on their tracks
+set ports {VDD VSS pbias_c tap_full tap_half}
+set probes {pbias pcas ngate vg_tap xptat_s2 xptat_ncas xctat_vr2 xctat_vg xctat_f0
+            xctat_f1 xctat_nd xctat_xp xstartup_sg}
+
+# ---------------------------------------------------------------- dimensions (um)
+set TW   0.38   ;# metal3 track width, as wide as a via's pad
+set TP   0.80   ;# track pitch
+set SW   0.38   ;# metal2 and metal4 stub width, likewise
+set PAD  0.38   ;# via landing pad (0.1444 um2, above the 0.144 minimum area)
+set VIA  0.20   ;# drawn via, cut plus enclosure
+set GAP  1.60   ;# between devices in a row
+set RP   1.60   ;# resistor pitch
+
+# ---------------------------------------------------------------- drawing helpers
+proc snap {v} { return [expr {round($v / 0.005) * 0.005}] }
+proc um {v} { return "[format %.3f [snap $v]]um" }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
+        [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+    paint $layer
+}
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+# a via with landing pads on both metals
+proc via {n x y} {
+    global PAD VIA
+    set below [expr {$n == 1 ? "metal1" : "metal$n"}]
+    set above "metal[expr {$n + 1}]"
+    square $below $x $y [expr {$n == 1 ? 0.30 : $PAD}]
+    square $above $x $y $PAD
+    square via$n $x $y $VIA
+}
+
+# vertical wires, kept for the check against shorts
+set wires {}
+proc vwire {layer net x y1 y2} {
+    global SW wires
+    set h [expr {$SW / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+    lappend wires [list $layer $net $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]]
+}
+
+# channels: tracks by net, and what lands on each
+array set track_y {}
+array set track_x {}
+proc channel {name y0 nets} {
+    global track_y TP
+    set y $y0
+    foreach net $nets {
+        set track_y($name,$net) $y
+        set y [expr {$y + $TP}]
+    }
+    return $y
+}
+proc land {chan net x} {
+    global track_x
+    lappend track_x($chan,$net) $x
+}
+proc tracks {} {
+    global track_y track_x TW PAD
+    foreach key [array names track_x] {
+        set xs [lsort -real $track_x($key)]
+        set y $track_y($key)
+        set h [expr {$TW / 2.0}]
+        set e [expr {$PAD / 2.0}]
+        rect metal3 [expr {[lindex $xs 0] - $e}] [expr {$y - $h}] [expr {[lindex $xs end] + $e}] [expr {$y + $h}]
+    }
+}
+
+# A terminal's stack starts on metal1 (gate, tie) or metal2 (source, drain,
+# resistor end), and its stub runs on metal2 (down, from the PMOS row) or metal4.
+proc stub {net x y from layer chan} {
+    global track_y
+    set ty $track_y($chan,$net)
+    if {$from eq "metal1"} { via 1 $x $y }
+    if {$layer eq "metal2"} {
+        vwire metal2 $net $x $y $ty
+        via 2 $x $ty
+    } else {
+        if {$from ne "metal4"} {
+            via 2 $x $y
+            via 3 $x $y
+        }
+        vwire metal4 $net $x $y $ty
+        via 3 $x $ty
+    }
+    land $chan $net $x
+}
+# a metal4 riser from a track of one channel to the same net's track of another
+proc riser {net x chan1 chan2} {
+    global track_y
+    set y1 $track_y($chan1,$net)
+    set y2 $track_y($chan2,$net)
+    via 3 $x $y1
+    via 3 $x $y2
+    vwire metal4 $net $x $y1 $y2
+    land $chan1 $net $x
+    land $chan2 $net $x
+}
+
+# tie strips: plain substrate or nwell taps under metal1
+proc tie {kind x1 x2 y} {
+    if {$kind eq "p"} { set diff psubdiff; set cont psubdiffcont } else { set diff nsubdiff; set cont nsubdiffcont }
+    rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect metal1 [expr {$x1 + 0.05}] [expr {$y - 0.15}] [expr {$x2 - 0.05}] [expr {$y + 0.15}]
+    rect $cont [expr {$x1 + 0.17}] [expr {$y - 0.08}] [expr {$x2 - 0.17}] [expr {$y + 0.08}]
+}
+
+# ---------------------------------------------------------------- generated cells
+load core
+box 0 0 0 0
+array set made {}
+array set info {}
+
+proc gencell {args} {
+    global made
+    if {![info exists made($args)]} {
+        set made($args) [magic::gencell_makecell {*}$args]
+        select top cell
+    }
+    return $made($args)
+}
+proc mos_cell {type w l nf} {
+    set fw [expr {$w / double($nf)}]
+    if {$type eq "n"} {
+        return [gencell sg13g2::sg13_hv_nmos w $fw l $l nf $nf m 1 viagate 0 topc 1 botc 0 guard 0]
+    }
+    return [gencell sg13g2::sg13_hv_pmos w $fw l $l nf $nf m 1 viagate 0 topc 0 botc 1 guard 0]
+}
+# bounding box and label points of a cell, relative to its origin
+proc cellinfo {cell labels} {
+    global info
+    if {![info exists info($cell)]} {
+        select top cell
+        getcell $cell child 0 0 parent 0 0
+        identify probe_tmp
+        select cell probe_tmp
+        set bb [box values]
+        set found {}
+        foreach name $labels {
+            if {![catch {goto probe_tmp/$name}]} {
+                lassign [box values] x y
+                dict set found $name [list $x $y]
+            }
+        }
+        select cell probe_tmp
+        delete
+        select top cell
+        set info($cell) [list $bb $found]
+    }
+    return $info($cell)
+}
+proc mos_labels {nf} {
+    if {$nf == 1} { return {D S G} }
+    set names {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend names [expr {$i % 2 ? "S$i" : "D$i"}] G$i
+    }
+    return $names
+}
+# place a cell with its bounding box's lower left corner at x y: returns the offset
+proc place {inst cell x y} {
+    lassign [lindex [cellinfo $cell {}] 0] bx1 by1
+    set ox [snap [expr {$x - $bx1}]]
+    set oy [snap [expr {$y - $by1}]]
+    select top cell
+    getcell $cell child 0 0 parent [um $ox] [um $oy]
+    identify $inst
+    select top cell
+    return [list $ox $oy]
+}
+# terminals of a placed MOS: {net x y from}, strips first, then gates
+proc mos_terms {cell nf ox oy nets} {
+    lassign $nets nd ng ns
+    set labels [lindex [cellinfo $cell [mos_labels $nf]] 1]
+    set terms {}
+    if {$nf == 1} {
+        set strips [list $nd [dict get $labels D] $ns [dict get $labels S]]
+        set gates [list [dict get $labels G]]
+    } else {
+        set strips {}
+        set gates {}
+        for {set i 0} {$i < $nf} {incr i} {
+            set s [expr {$i % 2 ? "S$i" : "D$i"}]
+            lappend strips [expr {$i % 2 ? $ns : $nd}] [dict get $labels $s]
+            lappend gates [dict get $labels G$i]
+        }
+        # the last strip carries no label: one pitch on from the one before
+        set pitch [expr {[lindex [dict get $labels S1] 0] - [lindex [dict get $labels D0] 0]}]
+        lassign [dict get $labels [expr {($nf - 1) % 2 ? "S[expr {$nf - 1}]" : "D[expr {$nf - 1}]"}]] lx ly
+        lappend strips [expr {$nf % 2 ? $ns : $nd}] [list [expr {$lx + $pitch}] $ly]
+    }
+    foreach {net pt} $strips {
+        lappend terms [list $net [expr {[lindex $pt 0] + $ox}] [expr {[lindex $pt 1] + $oy}] metal2]
+    }
+    foreach pt $gates {
+        lappend terms [list $ng [expr {[lindex $pt 0] + $ox}] [expr {[lindex $pt 1] + $oy}] metal1]
+    }
+    return $terms
+}
+
+# ---------------------------------------------------------------- main channel
+set main_top [channel main 0 $main_tracks]
+set chan_top [expr {$main_top - $TP + $TW / 2.0}]
+set chan_bot [expr {-$TW / 2.0}]
+
+# ---------------------------------------------------------------- PMOS row
+set prow {}
+set nrow {}
+foreach {name type w l nf d g s row} $devices {
+    lappend $row [list $name $type $w $l $nf $d $g $s]
+}
+
+set x 0.0
+set y [expr {$chan_top + 1.5}]
+set ptop $y
+set gaps {}
+foreach dev $prow {
+    lassign $dev name type w l nf d g s
+    set cell [mos_cell $type $w $l $nf]
+    lassign [lindex [cellinfo $cell [mos_labels $nf]] 0] bx1 by1 bx2 by2
+    lassign [place $name $cell $x $y] ox oy
+    foreach t [mos_terms $cell $nf $ox $oy [list $d $g $s]] {
+        lassign $t net tx ty from
+        stub $net $tx $ty $from metal2 main
+    }
+    set ptop [expr {max($ptop, $y + $by2 - $by1)}]
+    set x [expr {$x + $bx2 - $bx1}]
+    lappend gaps [expr {$x + $GAP / 2.0}]
+    set x [expr {$x + $GAP}]
+}
+set prow_end [expr {$x - $GAP}]
+# nwell tie strip above the row, tied down through the gaps between devices
+set tie_y [expr {$ptop + 1.2}]
+tie n -0.5 [expr {$prow_end + 0.5}] $tie_y
+foreach gx [lrange $gaps 0 end-1] {
+    stub VDD $gx $tie_y metal1 metal2 main
+}
+rect nwell -1.2 [expr {$y - 0.3}] [expr {$prow_end + 1.2}] [expr {$tie_y + 1.0}]
+
+# ---------------------------------------------------------------- PTAT array
+lassign $ptat_unit utype uw ul unf
+set ucell [mos_cell $utype $uw $ul $unf]
+lassign [lindex [cellinfo $ucell [mos_labels $unf]] 0] bx1 by1 bx2 by2
+set uwid [expr {$bx2 - $bx1}]
+set uhgt [expr {$by2 - $by1}]
+set ucols [llength [lindex $ptat_map 0]]
+set urows [llength $ptat_map]
+set array_nets {ngate d1 d2 s2 VSS}
+# risers on the left, then the units
+set ax0 [expr {[llength $array_nets] * $TP + 1.0}]
+set acol [expr {$uwid + $GAP}]
+set ax1 [expr {$ax0 + $ucols * $acol - $GAP}]
+# a substrate tie strip above each row of units, then that row's channel
+set y [expr {$chan_bot - 1.5}]
+set strip_y [expr {$y - 0.25}]
+tie p [expr {$ax0 - 0.6}] [expr {$ax1 + 1.3}] $strip_y
+set gapx {}
+for {set c 1} {$c < $ucols} {incr c} { lappend gapx [expr {$ax0 + $c * $acol - $GAP / 2.0}] }
+lappend gapx [expr {$ax1 + 0.8}]
+foreach gx $gapx { stub VSS $gx $strip_y metal1 metal4 main }
+set rowtop [expr {$strip_y - 0.25 - 0.8}]
+set chan main
+for {set r 0} {$r < $urows} {incr r} {
+    set mapline [lindex $ptat_map $r]
+    set ybot [expr {$rowtop - $uhgt}]
+    for {set c 0} {$c < $ucols} {incr c} {
+        set role [lindex $mapline $c]
+        set inst [expr {$role eq "d" ? "MD_${r}_$c" : ($role eq "1" ? "M1" : "M2_${r}_$c")}]
+        lassign [place $inst $ucell [expr {$ax0 + $c * $acol}] $ybot] ox oy
+        foreach t [mos_terms $ucell $unf $ox $oy $ptat_role($role)] {
+            lassign $t net tx ty from
+            stub $net $tx $ty $from metal4 $chan
+        }
+    }
+    # channel below this row: substrate tie strip, then the tracks of the next row
+    set strip_y [expr {$ybot - 0.8 - 0.25}]
+    tie p [expr {$ax0 - 0.6}] [expr {$ax1 + 1.3}] $strip_y
+    if {$r == $urows - 1} {
+        # last strip: tie it up through the column gaps to the channel above
+        foreach gx $gapx { stub VSS $gx $strip_y metal1 metal4 $chan }
+        break
+    }
+    set chan arr[expr {$r + 1}]
+    set nets {}
+    foreach role [lindex $ptat_map [expr {$r + 1}]] {
+        foreach net $ptat_role($role) { if {$net ni $nets} { lappend nets $net } }
+    }
+    set ordered {}
+    foreach net $array_nets { if {$net in $nets} { lappend ordered $net } }
+    set t0 [expr {$strip_y - 0.25 - 0.8 - [llength $ordered] * $TP + $TP}]
+    channel $chan $t0 $ordered
+    foreach gx $gapx { stub VSS $gx $strip_y metal1 metal4 $chan }
+    set rowtop [expr {$t0 - $TW / 2.0 - 1.0}]
+    foreach net $ordered {
+        set k [lsearch $array_nets $net]
+        riser $net [expr {$ax0 - 1.0 - $k * $TP}] $chan main
+    }
+}
+set array_bottom [expr {$strip_y - 0.25}]
+
+# ---------------------------------------------------------------- NMOS row
+set x [expr {$ax1 + 3.0}]
+set nx0 $x
+set top_strip [expr {$chan_bot - 1.5 - 0.25}]
+set ytop [expr {$top_strip - 0.25 - 0.8}]
+set nbottom $ytop
+set ngaps {}
+foreach dev $nrow {
+    lassign $dev name type w l nf d g s
+    set cell [mos_cell $type $w $l $nf]
+    lassign [lindex [cellinfo $cell [mos_labels $nf]] 0] bx1 by1 bx2 by2
+    lassign [place $name $cell $x [expr {$ytop - ($by2 - $by1)}]] ox oy
+    foreach t [mos_terms $cell $nf $ox $oy [list $d $g $s]] {
+        lassign $t net tx ty from
+        stub $net $tx $ty $from metal4 main
+    }
+    set nbottom [expr {min($nbottom, $ytop - ($by2 - $by1))}]
+    set x [expr {$x + $bx2 - $bx1}]
+    lappend ngaps [expr {$x + $GAP / 2.0}]
+    set x [expr {$x + $GAP}]
+}
+set nx1 [expr {$x - $GAP}]
+set bot_strip [expr {$nbottom - 0.8 - 0.25}]
+tie p [expr {$nx0 - 0.6}] [expr {$nx1 + 0.6}] $top_strip
+tie p [expr {$nx0 - 0.6}] [expr {$nx1 + 0.6}] $bot_strip
+foreach gx [lrange $ngaps 0 end-1] {
+    stub VSS $gx $top_strip metal1 metal4 main
+    via 1 $gx $bot_strip
+    via 2 $gx $bot_strip
+    via 3 $gx $bot_strip
+    vwire metal4 VSS $gx $bot_strip $top_strip
+}
+
+# ---------------------------------------------------------------- MIM capacitor
+lassign $cap_size cw cl
+set ccell [gencell sg13g2::cap_cmim w $cw l $cl wmax $cw lmax $cl]
+lassign [lindex [cellinfo $ccell {C1 C2}] 0] bx1 by1 bx2 by2
+set cx0 [expr {$nx1 + 4.0}]
+set ctop [expr {$chan_bot - 6.0}]
+lassign [place Cc $ccell $cx0 [expr {$ctop - ($by2 - $by1)}]] ox oy
+set cx1 [expr {$cx0 + $bx2 - $bx1}]
+# bottom plate (metal5): a tab up to a via4, then metal4 to VSS
+set vx [expr {$cx0 + 4.0}]
+rect metal5 [expr {$vx - 1.0}] [expr {$ctop - 0.5}] [expr {$vx + 1.0}] [expr {$ctop + 1.5}]
+via 4 $vx [expr {$ctop + 1.0}]
+stub VSS $vx [expr {$ctop + 1.0}] metal4 metal4 main
+# top plate (TopMetal1): a tab over the plate's edge to a TopVia1 on a metal5
+# island, then via4 and metal4 to nd
+set tx [expr {($cx0 + $cx1) / 2.0}]
+set ty [expr {$ctop + 3.2}]
+rect metal6 [expr {$tx - 1.0}] [expr {$ctop - 3.0}] [expr {$tx + 1.0}] [expr {$ty + 1.0}]
+rect metal5 [expr {$tx - 0.6}] [expr {$ty - 0.6}] [expr {$tx + 0.6}] [expr {$ty + 0.6}]
+square via5 $tx $ty 0.62
+via 4 [expr {$tx}] [expr {$ty}]
+stub nd $tx $ty metal4 metal4 main
+
+# ---------------------------------------------------------------- resistor array
+lassign $res_unit rw rl
+set rcell [gencell sg13g2::rhigh w $rw l $rl bar 0 guard 0]
+set rinfo [cellinfo $rcell {R1 R2}]
+lassign [lindex $rinfo 0] bx1 by1 bx2 by2
+set rtop_y [lindex [dict get [lindex $rinfo 1] R1] 1]
+set rbot_y [lindex [dict get [lindex $rinfo 1] R2] 1]
+set order "[string repeat X $res_dummies]$res_order[string repeat X $res_dummies]"
+set rx0 [expr {$cx1 + 4.0}]
+# top channel (jumpers on top), the row of segments, bottom channel
+set rchan_top {A B C D E}
+set rchan_bot {A B C D E VSS tap_full}
+set t0 [expr {$chan_bot - 1.0 - [llength $rchan_top] * $TP + $TP}]
+channel rtop $t0 $rchan_top
+set segtop [expr {$t0 - $TW / 2.0 - 1.2}]
+set segbot [expr {$segtop - ($by2 - $by1)}]
+set b0 [expr {$segbot - 1.2 - [llength $rchan_bot] * $TP + $TP}]
+channel rbot $b0 $rchan_bot
+set seg {}
+set i 0
+foreach letter [split $order ""] {
+    set x [expr {$rx0 + $i * $RP}]
+    lassign [place R_$i $rcell $x $segbot] ox oy
+    lappend seg [list $letter [expr {$ox}] [expr {$oy + $rtop_y}] [expr {$oy + $rbot_y}]]
+    incr i
+}
+set rx1 [expr {$rx0 + ($i - 1) * $RP + $bx2 - $bx1}]
+# chains: in x order, each segment's ends alternate between the top and bottom
+foreach letter {A B C D E} {
+    lassign $res_chain($letter) start end side
+    set mine {}
+    foreach s $seg { if {[lindex $s 0] eq $letter} { lappend mine $s } }
+    set n [llength $mine]
+    set net $start
+    for {set k 0} {$k < $n} {incr k} {
+        lassign [lindex $mine $k] - sx yt yb
+        set other [expr {$side eq "top" ? "bottom" : "top"}]
+        set next [expr {$k == $n - 1 ? $end : "r${letter}_$k"}]
+        foreach {which tnet} [list $side $net $other $next] {
+            set ty [expr {$which eq "top" ? $yt : $yb}]
+            set chan [expr {$which eq "top" ? "rtop" : "rbot"}]
+            if {[string match r${letter}_* $tnet]} {
+                # jumper: to this resistor's own track, joined below
+                via 2 $sx $ty
+                via 3 $sx $ty
+                set jy $track_y($chan,$letter)
+                vwire metal4 $tnet $sx $ty $jy
+                via 3 $sx $jy
+                lappend jump($tnet) $sx $jy
+            } elseif {$which eq "top"} {
+                stub $tnet $sx $ty metal2 metal4 main
+            } else {
+                stub $tnet $sx $ty metal2 metal4 rbot
+            }
+        }
+        set side $other
+        set net $next
+    }
+}
+foreach j [array names jump] {
+    lassign $jump($j) xa ya xb yb
+    set h [expr {$PAD / 2.0}]
+    rect metal3 [expr {min($xa,$xb) - $h}] [expr {$ya - $TW / 2.0}] [expr {max($xa,$xb) + $h}] [expr {$ya + $TW / 2.0}]
+}
+# dummies: both ends on one metal4 line from the bottom channel's VSS to the main channel
+foreach s $seg {
+    lassign $s letter sx yt yb
+    if {$letter ne "X"} continue
+    foreach ty [list $yt $yb] { via 2 $sx $ty; via 3 $sx $ty }
+    via 3 $sx $track_y(rbot,VSS)
+    vwire metal4 VSS $sx $track_y(rbot,VSS) $yb
+    vwire metal4 VSS $sx $yb $yt
+    stub VSS $sx $yt metal2 metal4 main
+    land rbot VSS $sx
+}
+# tap_full leaves the bottom channel by a riser right of the array
+riser tap_full [expr {$rx1 + 1.5}] rbot main
+
+# ---------------------------------------------------------------- tracks and labels
+tracks
+proc label_on_track {net text} {
+    global track_y track_x TW
+    set xs [lsort -real $track_x(main,$net)]
+    set x [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}]
+    set y $track_y(main,$net)
+    box [um $x] [um $y] [um $x] [um $y]
+    label $text c metal3
+}
+set n 1
+foreach p $ports {
+    label_on_track $p $p
+    port make $n
+    incr n
+}
+foreach p $probes {
+    label_on_track [regsub {^x[a-z]+_} $p {}] $p
+}
+
+# ---------------------------------------------------------------- check and write
+set bad 0
+set nw [llength $wires]
+for {set i 0} {$i < $nw} {incr i} {
+    lassign [lindex $wires $i] la na xa ya1 ya2
+    for {set j [expr {$i + 1}]} {$j < $nw} {incr j} {
+        lassign [lindex $wires $j] lb nb xb yb1 yb2
+        if {$la ne $lb} continue
+        set dx [expr {abs($xa - $xb)}]
+        if {$dx >= $SW + 0.21 || $ya1 >= $yb2 + 0.21 || $yb1 >= $ya2 + 0.21} continue
+        if {$na ne $nb} {
+            puts "SHORT: $la $na at x=$xa ($ya1..$ya2) against $nb at x=$xb ($yb1..$yb2)"
+            incr bad
+        } elseif {$dx > $SW || $ya1 > $yb2 || $yb1 > $ya2} {
+            puts "NOTCH: $la $na at x=$xa ($ya1..$ya2) and x=$xb ($yb1..$yb2)"
+            incr bad
+        }
+    }
+}
+if {$bad} { puts "core.tcl: $bad wires would touch"; exit 1 }
+
+select top cell
+puts "core: [box values]"
+cd $out
+writeall force
+gds write core_magic.gds
+puts "core.tcl: done"
+quit -noprompt
