@@ -9,14 +9,16 @@
 # Floorplan (y up):
 #
 #   nwell tie strip (VDD)
-#   PMOS row, gates down                          wiring: metal2 down
+#   PMOS row, gates down                                wiring: metal2 down
 #   ---- main channel: one metal3 track per net, as listed in main_tracks ----
-#   PTAT array | NMOS row, gates up | Cc | R1/R2/R3 array   wiring: metal4 up
+#   PTAT array | risers | NMOS row, gates up            wiring: metal4 up
+#              |        | R1/R2/R3 array
+#              |        | Cc
 #
 # Every terminal runs straight to its net's track in the channel next to it:
-# metal2 from the PMOS above, metal4 from everything below.  The PTAT array and
-# the resistor array have channels of their own between their rows, joined to
-# the main channel by risers.  Positions follow from the generated cells'
+# metal2 from the PMOS above, metal4 from everything below.  The PTAT array,
+# the resistor array and the capacitor have channels of their own, joined to
+# the main channel by metal4 risers.  Positions follow from the generated cells'
 # sizes; the script stops if two vertical wires of different nets would touch.
 #
 # To change a size, edit its row in `devices` (W and L in um, W is the total
@@ -411,8 +413,18 @@ for {set r 0} {$r < $urows} {incr r} {
 }
 set array_bottom [expr {$strip_y - 0.25}]
 
+# ---------------------------------------------------------------- riser column
+# Right of the array: metal4 risers that bring the resistor array's and the
+# capacitor's nets up to the main channel.
+set riser_nets {VSS s2 vg_tap vr2 tap_half tap_full nd}
+set rc0 [expr {$ax1 + 2.5}]
+foreach net $riser_nets {
+    set riser_x($net) [expr {$rc0 + [lsearch $riser_nets $net] * $TP}]
+}
+set rc1 [expr {$rc0 + ([llength $riser_nets] - 1) * $TP}]
+
 # ---------------------------------------------------------------- NMOS row
-set x [expr {$ax1 + 3.0}]
+set x [expr {$rc1 + 2.5}]
 set nx0 $x
 set top_strip [expr {$chan_bot - 1.5 - 0.25}]
 set ytop [expr {$top_strip - 0.25 - 0.8}]
@@ -444,30 +456,9 @@ foreach gx [lrange $ngaps 0 end-1] {
     vwire metal4 VSS $gx $bot_strip $top_strip
 }
 
-# ---------------------------------------------------------------- MIM capacitor
-lassign $cap_size cw cl
-set ccell [gencell sg13g2::cap_cmim w $cw l $cl wmax $cw lmax $cl]
-lassign [lindex [cellinfo $ccell {C1 C2}] 0] bx1 by1 bx2 by2
-set cx0 [expr {$nx1 + 4.0}]
-set ctop [expr {$chan_bot - 6.0}]
-lassign [place Cc $ccell $cx0 [expr {$ctop - ($by2 - $by1)}]] ox oy
-set cx1 [expr {$cx0 + $bx2 - $bx1}]
-# bottom plate (metal5): a tab up to a via4, then metal4 to VSS
-set vx [expr {$cx0 + 4.0}]
-rect metal5 [expr {$vx - 1.0}] [expr {$ctop - 0.5}] [expr {$vx + 1.0}] [expr {$ctop + 1.5}]
-via 4 $vx [expr {$ctop + 1.0}]
-stub VSS $vx [expr {$ctop + 1.0}] metal4 metal4 main
-# top plate (TopMetal1): a tab over the plate's edge to a TopVia1 on a metal5
-# island, then via4 and metal4 to nd
-set tx [expr {($cx0 + $cx1) / 2.0}]
-set ty [expr {$ctop + 3.2}]
-rect metal6 [expr {$tx - 1.0}] [expr {$ctop - 3.0}] [expr {$tx + 1.0}] [expr {$ty + 1.0}]
-rect metal5 [expr {$tx - 0.6}] [expr {$ty - 0.6}] [expr {$tx + 0.6}] [expr {$ty + 0.6}]
-square via5 $tx $ty 0.62
-via 4 [expr {$tx}] [expr {$ty}]
-stub nd $tx $ty metal4 metal4 main
-
 # ---------------------------------------------------------------- resistor array
+# Under the NMOS row: a top channel (jumpers, then the nets that leave the
+# array), the row of segments, and a bottom channel.
 lassign $res_unit rw rl
 set rcell [gencell sg13g2::rhigh w $rw l $rl bar 0 guard 0]
 set rinfo [cellinfo $rcell {R1 R2}]
@@ -475,12 +466,11 @@ lassign [lindex $rinfo 0] bx1 by1 bx2 by2
 set rtop_y [lindex [dict get [lindex $rinfo 1] R1] 1]
 set rbot_y [lindex [dict get [lindex $rinfo 1] R2] 1]
 set order "[string repeat X $res_dummies]$res_order[string repeat X $res_dummies]"
-set rx0 [expr {$cx1 + 4.0}]
-# top channel (jumpers on top), the row of segments, bottom channel
-set rchan_top {A B C D E}
+set rx0 $nx0
+set rchan_top {A B C D E VSS s2 vg_tap vr2 tap_half tap_full}
 set rchan_bot {A B C D E VSS tap_full}
-set t0 [expr {$chan_bot - 1.0 - [llength $rchan_top] * $TP + $TP}]
-channel rtop $t0 $rchan_top
+set t0 [expr {$bot_strip - 0.25 - 1.5 - [llength $rchan_top] * $TP + $TP}]
+channel rtop $t0 [lreverse $rchan_top]
 set segtop [expr {$t0 - $TW / 2.0 - 1.2}]
 set segbot [expr {$segtop - ($by2 - $by1)}]
 set b0 [expr {$segbot - 1.2 - [llength $rchan_bot] * $TP + $TP}]
@@ -516,10 +506,8 @@ foreach letter {A B C D E} {
                 vwire metal4 $tnet $sx $ty $jy
                 via 3 $sx $jy
                 lappend jump($tnet) $sx $jy
-            } elseif {$which eq "top"} {
-                stub $tnet $sx $ty metal2 metal4 main
             } else {
-                stub $tnet $sx $ty metal2 metal4 rbot
+                stub $tnet $sx $ty metal2 metal4 $chan
             }
         }
         set side $other
@@ -531,7 +519,7 @@ foreach j [array names jump] {
     set h [expr {$PAD / 2.0}]
     rect metal3 [expr {min($xa,$xb) - $h}] [expr {$ya - $TW / 2.0}] [expr {max($xa,$xb) + $h}] [expr {$ya + $TW / 2.0}]
 }
-# dummies: both ends on one metal4 line from the bottom channel's VSS to the main channel
+# dummies: both ends on one metal4 line between the two channels' VSS tracks
 foreach s $seg {
     lassign $s letter sx yt yb
     if {$letter ne "X"} continue
@@ -539,18 +527,50 @@ foreach s $seg {
     via 3 $sx $track_y(rbot,VSS)
     vwire metal4 VSS $sx $track_y(rbot,VSS) $yb
     vwire metal4 VSS $sx $yb $yt
-    stub VSS $sx $yt metal2 metal4 main
+    stub VSS $sx $yt metal2 metal4 rtop
     land rbot VSS $sx
 }
-# tap_full leaves the bottom channel by a riser right of the array
-riser tap_full [expr {$rx1 + 1.5}] rbot main
+# tap_full comes up from the bottom channel right of the array, and every net
+# that leaves the array goes up the riser column
+riser tap_full [expr {$rx1 + 1.0}] rbot rtop
+foreach net {VSS s2 vg_tap vr2 tap_half tap_full} {
+    riser $net $riser_x($net) rtop main
+}
+set rbottom [expr {$b0 - $TW / 2.0}]
+
+# ---------------------------------------------------------------- MIM capacitor
+# Under the resistor array, its tabs up into a channel of its own
+lassign $cap_size cw cl
+set ccell [gencell sg13g2::cap_cmim w $cw l $cl wmax $cw lmax $cl]
+lassign [lindex [cellinfo $ccell {C1 C2}] 0] bx1 by1 bx2 by2
+channel cap [expr {$rbottom - 1.5 - $TP}] {VSS nd}
+set cx0 $nx0
+set ctop [expr {$rbottom - 1.5 - $TP - $TW / 2.0 - 5.5}]
+lassign [place Cc $ccell $cx0 [expr {$ctop - ($by2 - $by1)}]] ox oy
+set cx1 [expr {$cx0 + $bx2 - $bx1}]
+# bottom plate (metal5): a tab up to a via4, then metal4 to VSS
+set vx [expr {$cx0 + 4.0}]
+rect metal5 [expr {$vx - 1.0}] [expr {$ctop - 0.5}] [expr {$vx + 1.0}] [expr {$ctop + 1.5}]
+via 4 $vx [expr {$ctop + 1.0}]
+stub VSS $vx [expr {$ctop + 1.0}] metal4 metal4 cap
+# top plate (TopMetal1): a tab over the plate's edge to a TopVia1 on a metal5
+# island, then via4 and metal4 to nd
+set tx [expr {($cx0 + $cx1) / 2.0}]
+set ty [expr {$ctop + 3.2}]
+rect metal6 [expr {$tx - 1.0}] [expr {$ctop - 3.0}] [expr {$tx + 1.0}] [expr {$ty + 1.0}]
+rect metal5 [expr {$tx - 0.6}] [expr {$ty - 0.6}] [expr {$tx + 0.6}] [expr {$ty + 0.6}]
+square via5 $tx $ty 0.62
+via 4 $tx $ty
+stub nd $tx $ty metal4 metal4 cap
+riser nd $riser_x(nd) cap main
+riser VSS $riser_x(VSS) cap main
 
 # ---------------------------------------------------------------- tracks and labels
 tracks
 proc label_on_track {net text} {
     global track_y track_x TW
     set xs [lsort -real $track_x(main,$net)]
-    set x [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}]
+    set x [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
     set y $track_y(main,$net)
     box [um $x] [um $y] [um $x] [um $y]
     label $text c metal3
