@@ -70,8 +70,9 @@ set devices {
     Minjc  n    0.5  4   1   pcas      sg       VSS      nrow
 }
 
-# PTAT pair: one unit size for M1, the eight M2 units and the dummies around
-# them.  Map rows run top to bottom: 1 = M1, 2 = an M2 unit, d = dummy.
+# PTAT pair: one unit size for the M1 and M2 units and for the dummies around
+# them, laid out by the map (rows run top to bottom): 1 = a unit of M1, 2 = a
+# unit of M2, d = a dummy.  The schematic has M1 as one unit and M2 as eight.
 #   unit: type W   L  nf
 set ptat_unit {n 80 2 4}
 set ptat_map {
@@ -314,6 +315,11 @@ proc mos_terms {cell nf ox oy nets} {
 }
 
 # ---------------------------------------------------------------- main channel
+foreach {name type w l nf d g s row} $devices {
+    foreach net [list $d $g $s] {
+        if {$net ni $main_tracks} { error "$name: net $net has no track in main_tracks" }
+    }
+}
 set main_top [channel main 0 $main_tracks]
 set chan_top [expr {$main_top - $TP + $TW / 2.0}]
 set chan_bot [expr {-$TW / 2.0}]

@@ -36,9 +36,10 @@ the half or full tap of R3, and a two-stage Miller buffer drives it onto VREF.
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads. No part of
-the circuit is drawn yet, so no figure is from an extracted layout, and none is
-from a model. They come from `signoff run signoff/lepcurve.toml` at the corners
+Every figure below is from the schematic, with estimated wire loads. The core
+is drawn (see Layout), but the benches behind this table do not read its
+extraction yet, so no figure here is from an extracted layout, and none is from
+a model. They come from `signoff run signoff/lepcurve.toml` at the corners
 tt (3.3 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 3.6 V, 125 C),
 unless the row names another run. The worst value over the corners and both
 ranges is given.
@@ -62,15 +63,38 @@ ranges is given.
 runs and the project's own rows are in doc/design_review.rst, and the failures
 met on the way in doc/failures.rst.
 
+## Layout
+
+![core layout](doc/core_layout.png)
+
+The core (ptat, ctat, outleg, startup; the mux and buffer are not drawn) is
+212 um x 161 um. layout/core.tcl draws it with the kit's Magic generators and
+hand-placed wiring: a PMOS row in one NWell with its tie strip above, a main
+channel with one metal3 track per net, and below it the PTAT pair, the NMOS
+row, the resistor array and Cc. The PTAT pair is a 5 x 5 array of 80u/2u
+units: M1 at the centre, the eight M2 units around it and sixteen dummies
+(gate, source and drain on VSS) around those. R1, R2 and R3 are one row of 84
+rhigh segments with two dummies at each end, interleaved so that R1, both parts
+of R2 and both halves of R3 share their centroid to within 0.04 of a pitch.
+Substrate tie strips run beside every row of NMOS units. To change a device,
+edit its row in the script's device table and run `make layout lvs`.
+
 ## Sign-off
 
 The project needs the `signoff` command of this machine, with xschem, ngspice
 and the IHP SG13G2 kit under $PDK_ROOT. `signoff run` judges every row of
 signoff/lepcurve.toml. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. The run ends in SIGNOFF OPEN today, which means that everything
-that failed stands in signoff/pending: the model, the layout and its analog
-configuration, the datasheet, the planted faults and the stress bench are not
-built yet.
+that failed stands in signoff/pending: the model, the datasheet, the planted
+circuit faults and the stress bench are not built yet, and the whole-circuit
+benches still run on the schematic core.
+
+`signoff run signoff/core.toml` judges the drawn core alone: DRC in the kit's
+KLayout deck, LVS against build/core/core.spice, the C-only extraction, the
+row taps_27c (each tap of the extracted core within 10% of 0.3 V and 0.6 V at
+27 C, at every corner and at 1.7 V and 3.6 V, from benches/core_taps.sp) and
+the planted layout fault tests/faults/ptat_unit_as_m1.patch, which LVS
+catches. It ends in SIGNOFF PASS.
 
 ## Use
 
@@ -81,9 +105,11 @@ built yet.
 | `make test` | pytest, then `signoff run` on each configuration in signoff/, then signoff/pending |
 | `make review` | design-review runs that are too long for CI (slow ramp, supply dip, TC without M7) |
 | `make sizing` | the hand sizing of the core and buffer (scripts/sizing.py) |
+| `make layout` | the core's layout, build/layout/core.gds (and core.mag), from layout/core.tcl |
+| `make lvs` | Magic's extraction of the core, matched against the schematic, into build/extracted/core.spice |
+| `make layout-png` | doc/core_layout.png, rendered from the GDS |
 
-`make layout`, `make lvs`, `make model-check` and `make datasheet` are not
-built yet and fail.
+`make model-check` and `make datasheet` are not built yet and fail.
 
 The test command is `make test`, which `.ci/run` calls after installing what it
 needs. In a clean clone on 8 cores the signoff run took 57 s for 165
@@ -96,7 +122,8 @@ simulations, and the whole of `.ci/run` 63 s.
 | cells/ | leaf cells as xschem schematics (buffer.sch is written by buffer_sch.py) |
 | spice/ | `core` and `lepcurve`, hand-written SPICE above the cells |
 | benches/ | ngspice testbenches, one per figure |
-| signoff/ | the configuration, the copy of the locked limits, the pending list |
-| scripts/ | sizing script and its input |
-| tests/ | pytest tests, with inputs in tests/cases/ |
+| signoff/ | the configurations (lepcurve, core), the copy of the locked limits, the pending list |
+| layout/ | core.tcl, the Magic script that draws the core |
+| scripts/ | sizing script and its input, the GDS fix-up and the layout picture |
+| tests/ | pytest tests, with inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | design review and design failures |
