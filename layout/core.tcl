@@ -19,7 +19,8 @@
 # metal2 from the PMOS above, metal4 from everything below.  The PTAT array,
 # the resistor array and the capacitor have channels of their own, joined to
 # the main channel by metal4 risers.  Positions follow from the generated cells'
-# sizes; the script stops if two vertical wires of different nets would touch.
+# sizes; the script stops if two vertical wires on one layer would touch (two
+# nets) or leave less than the 0.21 um spacing between them (one net).
 #
 # To change a size, edit its row in `devices` (W and L in um, W is the total
 # width, nf the fingers); to add a device, add a row with its nets and its row
@@ -109,7 +110,9 @@ set cap_size {40 40}
 set main_tracks {VSS tap_half tap_full vg_tap s2 d2 d1 ncas ngate sg sense vr2 nd vg
                  xs xc xa xp f1 f0 x4 x3 pbias_c pcas pbias VDD}
 
-# ports and the inner nets that the benches probe, labelled on their tracks
+# ports and the inner nets that the benches probe, labelled on their tracks.
+# Magic takes no '/' in a label, so the inner nets carry the names that
+# signoff's extraction gives them (xptat/s2 becomes xptat_s2).
 set ports {VDD VSS pbias_c tap_full tap_half}
 set probes {pbias pcas ngate vg_tap xptat_s2 xptat_ncas xctat_vr2 xctat_vg xctat_f0
             xctat_f1 xctat_nd xctat_xp xstartup_sg}
