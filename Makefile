@@ -12,11 +12,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function vref tc line psrr idd startup stability
 CORNERS := tt ss_cold ff_hot
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 VDD ?= 3.3
 
-.PHONY: all netlists typ sweep test pytest signoff pending sizing review layout lvs model-check datasheet clean
+.PHONY: all netlists typ sweep test pytest signoff pending sizing rules review layout lvs model-check datasheet clean
 
 all: netlists
 
@@ -39,6 +40,10 @@ sweep: netlists
 
 sizing:
 	$(PYTHON) scripts/sizing.py
+
+# LU.b and wide-line spacing of the drawn core, beside the kit's DRC deck
+rules:
+	$(PYTHON_EXE) scripts/layout_rules.py build/layout/core.gds core
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -81,9 +81,11 @@ built yet.
 | `make test` | pytest, then `signoff run` on each configuration in signoff/, then signoff/pending |
 | `make review` | design-review runs that are too long for CI (slow ramp, supply dip, TC without M7) |
 | `make sizing` | the hand sizing of the core and buffer (scripts/sizing.py) |
+| `make rules` | LU.b tie distance and wide-line spacing of build/layout/core.gds (scripts/layout_rules.py) |
 
 `make layout`, `make lvs`, `make model-check` and `make datasheet` are not
-built yet and fail.
+built yet and fail. `make rules` fails as well until the core's GDS is
+in build/layout/.
 
 The test command is `make test`, which `.ci/run` calls after installing what it
 needs. In a clean clone on 8 cores the signoff run took 57 s for 165
@@ -97,6 +99,6 @@ simulations, and the whole of `.ci/run` 63 s.
 | spice/ | `core` and `lepcurve`, hand-written SPICE above the cells |
 | benches/ | ngspice testbenches, one per figure |
 | signoff/ | the configuration, the copy of the locked limits, the pending list |
-| scripts/ | sizing script and its input |
+| scripts/ | sizing script and its input, layout rule script |
 | tests/ | pytest tests, with inputs in tests/cases/ |
 | doc/ | design review and design failures |
