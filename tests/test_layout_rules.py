@@ -196,14 +196,18 @@ def test_missing_file_fails(python, tmp_path):
 def test_garbled_file_fails(python, tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 10)
-    assert run_script(python, path).returncode == 2
+    result = run_script(python, path)
+    assert result.returncode == 2
+    assert "cannot read" in result.stderr
 
 
 def test_truncated_file_fails(check, python, tmp_path):
     check(tie(0, 0))
     path = tmp_path / "core.gds"
     path.write_bytes(path.read_bytes()[:200])
-    assert run_script(python, path).returncode == 2
+    result = run_script(python, path)
+    assert result.returncode == 2
+    assert "cannot read" in result.stderr
 
 
 def test_missing_top_cell_fails(check):
