@@ -12,6 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function vref tc line psrr idd startup stability
 CORNERS := tt ss_cold ff_hot
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 VDD ?= 3.3
@@ -19,10 +20,9 @@ comma := ,
 space := $(empty) $(empty)
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= python3
 CORE_CELLS := ptat ctat outleg startup
 
-.PHONY: all netlists typ sweep test pytest signoff pending sizing review layout lvs layout-png model-check datasheet clean
+.PHONY: all netlists typ sweep test pytest signoff pending sizing rules review layout lvs layout-png model-check datasheet clean
 
 all: netlists
 
@@ -46,6 +46,10 @@ sweep: netlists
 sizing:
 	$(PYTHON) scripts/sizing.py
 
+# LU.b and wide-line spacing of the drawn core, beside the kit's DRC deck
+rules: build/layout/core.gds
+	$(PYTHON_EXE) scripts/layout_rules.py build/layout/core.gds core
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -56,7 +60,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: pytest rules signoff pending
 
 # design-review runs too long for CI, recorded in doc/design_review.rst
 review: netlists build/review/without_m7.spice

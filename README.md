@@ -108,6 +108,7 @@ catches. It ends in SIGNOFF PASS.
 | `make layout` | the core's layout, build/layout/core.gds (and core.mag), from layout/core.tcl |
 | `make lvs` | Magic's extraction of the core, matched against the schematic, into build/extracted/core.spice |
 | `make layout-png` | doc/core_layout.png, rendered from the GDS |
+| `make rules` | LU.b tie distance and wide-line spacing of build/layout/core.gds (scripts/layout_rules.py) |
 
 `make model-check` and `make datasheet` are not built yet and fail.
 
@@ -124,6 +125,6 @@ simulations, and the whole of `.ci/run` 63 s.
 | benches/ | ngspice testbenches, one per figure |
 | signoff/ | the configurations (lepcurve, core), the copy of the locked limits, the pending list |
 | layout/ | core.tcl, the Magic script that draws the core |
-| scripts/ | sizing script and its input, the GDS fix-up and the layout picture |
+| scripts/ | sizing script and its input, the GDS fix-up, the layout picture and the layout rule script |
 | tests/ | pytest tests, with inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | design review and design failures |
