@@ -1,5 +1,4 @@
 lepcurve core_taps: the core alone, its taps against 0.3 V and 0.6 V
-.include spice/core.spice
 
 * the supply ramps up in 10 us through 1 ohm
 Vsupply supply 0 pwl(0 0 10u {vdd})

@@ -1,5 +1,4 @@
 lepcurve dip: recovery after the supply dips to 1.0 V
-.include spice/core.spice
 .include spice/lepcurve.spice
 
 Vsupply supply 0 pwl(0 0 10u {vdd} 200u {vdd} 210u 1.0 260u 1.0 270u {vdd})

@@ -1,5 +1,4 @@
 lepcurve headroom: source-drain voltage of the ctat PMOS devices
-.include spice/core.spice
 .include spice/lepcurve.spice
 
 Vsupply supply 0 {vdd}

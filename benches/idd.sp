@@ -1,5 +1,4 @@
 lepcurve idd: settled supply current from a transient
-.include spice/core.spice
 .include spice/lepcurve.spice
 
 Vsupply supply 0 pwl(0 0 10u {vdd})

@@ -1,5 +1,4 @@
 lepcurve line: VREF against supply from 1.7 to 3.6 V
-.include spice/core.spice
 .include spice/lepcurve.spice
 
 Vsupply supply 0 {vdd}

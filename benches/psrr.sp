@@ -1,5 +1,4 @@
 lepcurve psrr: supply rejection at the buffer output
-.include spice/core.spice
 .include spice/lepcurve.spice
 
 Vsupply supply 0 dc {vdd} ac 1

@@ -1,5 +1,4 @@
 lepcurve ptat: V(R1) against vT ln 8
-.include spice/core.spice
 .include spice/lepcurve.spice
 
 Vsupply supply 0 {vdd}

@@ -1,5 +1,4 @@
 lepcurve ramp_slow: start-up from a 1 ms supply ramp
-.include spice/core.spice
 .include spice/lepcurve.spice
 
 Vsupply supply 0 pwl(0 0 1m {vdd})

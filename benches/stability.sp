@@ -1,6 +1,5 @@
 Loop gain and phase margin of the VREF buffer in the whole circuit
 
-.include spice/core.spice
 
 * supply and range pin
 Vsupply supply 0 {vdd}

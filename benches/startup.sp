@@ -1,5 +1,4 @@
 lepcurve startup: settling of VREF after a 10 us supply ramp
-.include spice/core.spice
 .include spice/lepcurve.spice
 
 Vsupply supply 0 pwl(0 0 10u {vdd})

@@ -1,5 +1,4 @@
 lepcurve tc: box-method TC from -40 to 125 C
-.include spice/core.spice
 .include spice/lepcurve.spice
 
 Vsupply supply 0 {vdd}

@@ -56,7 +56,10 @@ set devices {
     Macc1  p    8    1   1   tap_full  pcas     xc       prow
     Msc    p    4    4   1   xs        pbias_c  VDD      prow
     Mscc   p    8    1   1   sense     pcas     xs       prow
-    Mpu    p    0.5  50  1   sg        ngate    VDD      prow
+    Mpu3   p    0.5  40  1   pu2       ngate    VDD      prow
+    Mpu2   p    0.5  40  1   pu1       ngate    pu2      prow
+    Mpu1   p    0.5  40  1   pu0       ngate    pu1      prow
+    Mpu0   p    0.5  40  1   sg        ngate    pu0      prow
     Mb1    n    80   2   4   pcas      ngate    VSS      nrow
     Mc1    n    20   1   1   ngate     ncas     d1       nrow
     Mc2    n    20   1   1   pbias     ncas     d2       nrow
@@ -67,8 +70,8 @@ set devices {
     M7     n    0.5  2   1   tap_full  vg_tap   VSS      nrow
     Msn    n    2    2   1   sense     sense    VSS      nrow
     Mrel   n    16   2   1   sg        sense    VSS      nrow
-    Minj   n    0.5  4   1   pbias     sg       VSS      nrow
-    Minjc  n    0.5  4   1   pcas      sg       VSS      nrow
+    Minj   n    0.5  20  1   pbias     sg       VSS      nrow
+    Minjc  n    0.5  20  1   pcas      sg       VSS      nrow
 }
 
 # PTAT pair: one unit size for the M1 and M2 units and for the dummies around
@@ -108,7 +111,7 @@ set cap_size {40 40}
 
 # tracks of the main channel, bottom to top
 set main_tracks {VSS tap_half tap_full vg_tap s2 d2 d1 ncas ngate sg sense vr2 nd vg
-                 xs xc xa xp f1 f0 x4 x3 pbias_c pcas pbias VDD}
+                 xs xc xa xp f1 f0 x4 x3 pu0 pu1 pu2 pbias_c pcas pbias VDD}
 
 # ports and the inner nets that the benches probe, labelled on their tracks.
 # Magic takes no '/' in a label, so the inner nets carry the names that
