@@ -9,15 +9,19 @@ Xdut VDD 0 RANGE VREF lepcurve
 Cload VREF 0 10p
 
 .control
+* The op comes from a 100 us transient with the supplies ramped over 10 us,
+* because a plain op at 1.7 V fails on the extracted core or finds a state
+* that no ramp reaches.
+optran 0 0 0 100n 100u 10u
 op
 let idd_ua = -i(Vsupply)*1e6
 if idd_ua > 1
-  let vsd_feed = v(vdd)-v(xdut.xcore.xctat.f0)
-  let vsd_feed_cas = v(xdut.xcore.xctat.f0)-v(xdut.xcore.xctat.vg)
-  let vsd_replica = v(vdd)-v(xdut.xcore.xctat.f1)
-  let vsd_replica_cas = v(xdut.xcore.xctat.f1)-v(xdut.xcore.xctat.nd)
-  let vsd_pass = v(vdd)-v(xdut.xcore.xctat.xp)
-  let vsd_pass_cas = v(xdut.xcore.xctat.xp)-v(xdut.xcore.xctat.vr2)
+  let vsd_feed = v(vdd)-v(xdut.xcore.xctat_f0)
+  let vsd_feed_cas = v(xdut.xcore.xctat_f0)-v(xdut.xcore.xctat_vg)
+  let vsd_replica = v(vdd)-v(xdut.xcore.xctat_f1)
+  let vsd_replica_cas = v(xdut.xcore.xctat_f1)-v(xdut.xcore.xctat_nd)
+  let vsd_pass = v(vdd)-v(xdut.xcore.xctat_xp)
+  let vsd_pass_cas = v(xdut.xcore.xctat_xp)-v(xdut.xcore.xctat_vr2)
   let vsd_load = v(vdd)-v(xdut.pbias_c)
   let vsd = vector(7)
   let vsd[0] = vsd_feed

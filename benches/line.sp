@@ -10,17 +10,18 @@ Cload VREF 0 10p
 Vnominal nominal_level 0 {0.3*(1+full_range)}
 
 .control
-op
-dc Vsupply 1.7 3.6 0.05
+* Down from 3.6 V, each point from the last: a plain op at 1.7 V fails on the
+* extracted core or lands on a state that no ramp reaches.
+dc Vsupply 3.6 1.7 -0.05
 let nominal = v(nominal_level)[0]
 let idd_min_ua = vecmin(-i(Vsupply))*1e6
 if idd_min_ua > 1
   let last = length(v(VREF))-1
   let line_pct_per_v = (vecmax(v(VREF))-vecmin(v(VREF)))/nominal/1.9*100
-  let vr1 = v(xdut.xcore.xptat.s2)
+  let vr1 = v(xdut.xcore.xptat_s2)
   let vr1_change_pct = abs(vr1[last]/vr1[0]-1)*100
-  let vref_1v7 = v(VREF)[0]
-  let vref_3v6 = v(VREF)[last]
+  let vref_1v7 = v(VREF)[last]
+  let vref_3v6 = v(VREF)[0]
   echo "line_pct_per_v = $&line_pct_per_v"
   echo "vref_1v7_v = $&vref_1v7"
   echo "vref_3v6_v = $&vref_3v6"

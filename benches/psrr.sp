@@ -9,6 +9,10 @@ Xdut VDD 0 RANGE VREF lepcurve
 Cload VREF 0 10p
 
 .control
+* The op comes from a 100 us transient with the supplies ramped over 10 us,
+* because a plain op at 1.7 V fails on the extracted core or finds a state
+* that no ramp reaches.
+optran 0 0 0 100n 100u 10u
 op
 let idd_ua = -i(Vsupply)*1e6
 if idd_ua > 1

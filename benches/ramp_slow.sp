@@ -9,12 +9,12 @@ Xdut VDD 0 RANGE VREF lepcurve
 Cload VREF 0 10p
 Vnominal nominal_level 0 {0.3*(1+full_range)}
 
-.save v(VREF) v(nominal_level) i(Vsupply) v(xdut.xcore.xctat.vr2) v(xdut.xcore.xstartup.sg)
+.save v(VREF) v(nominal_level) i(Vsupply) v(xdut.xcore.xctat_vr2) v(xdut.xcore.xstartup_sg)
 .control
 tran 1u 1.5m
 meas tran vref_v find v(VREF) at=1.4m
-meas tran vr2_v find v(xdut.xcore.xctat.vr2) at=1.4m
-meas tran injector_gate_v find v(xdut.xcore.xstartup.sg) at=1.4m
+meas tran vr2_v find v(xdut.xcore.xctat_vr2) at=1.4m
+meas tran injector_gate_v find v(xdut.xcore.xstartup_sg) at=1.4m
 meas tran idd_avg avg i(Vsupply) from=1.39m to=1.4m
 let vref_error_pct = (vref_v/v(nominal_level)[0]-1)*100
 let idd_ua = -idd_avg*1e6

@@ -26,6 +26,10 @@ Cwire_vref VREF 0 20f
 save v(VREF) v(vfb) v(tap_full) i(Vsupply)
 
 * core running
+* The op comes from a 100 us transient with the supplies ramped over 10 us,
+* because a plain op at 1.7 V fails on the extracted core or finds a state
+* that no ramp reaches.
+optran 0 0 0 100n 100u 10u
 op
 let supply_ua = -i(Vsupply)*1e6
 let tap_v = v(tap_full)

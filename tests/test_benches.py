@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 DEFAULTS = dict(vdd=3.3, full_range=1, cload="10p", slope_ppm=0, bow=0, t_vertex=27, line_pct=0,
                 r1_pct=0, hot_off=0, level=1, tau="5u", start=0, on=1, sign=1,
-                supply_gain=0.01, range_gain=0, tap_gain=0.005, pole_hz=1e9)
+                supply_gain=0.01, range_gain=0, tap_gain=0.005, pole_hz=1e9, ramp_shift=0)
 
 
 def run_bench(tmp_path, bench, standin, top="lepcurve", **params):
@@ -68,7 +68,22 @@ def test_tc_parabola_either_end(tmp_path, vertex):
 def test_tc_without_core_current_gives_no_figure(tmp_path):
     figures, log = run_bench(tmp_path, "tc", "standin_tc_line.sp", slope_ppm=50, hot_off=1)
     assert "tc_ppm" not in figures
-    assert "core current missing" in log
+    assert "no valid sweep" in log
+
+
+# A sweep that lands 1 mV away from the settled ramp is another state, and gives no figure.
+def test_tc_sweep_off_the_ramp_gives_no_figure(tmp_path):
+    figures, log = run_bench(tmp_path, "tc", "standin_tc_line.sp", slope_ppm=50, ramp_shift=1e-3)
+    assert "tc_ppm" not in figures
+    assert "no valid sweep" in log
+
+
+@pytest.mark.parametrize("vdd", [1.7, 3.6])
+def test_tc_at_either_supply_end(tmp_path, vdd):
+    figures, _ = run_bench(tmp_path, "tc", "standin_tc_line.sp", vdd=vdd, slope_ppm=50, line_pct=1)
+    level = 0.6 * (1 + 0.01 * (vdd - 1.7))
+    assert figures["vref_27c_v"] == pytest.approx(level, rel=1e-5)
+    assert figures["tc_ppm"] == pytest.approx(50 * 0.6 / level, rel=1e-3)
 
 
 # line
