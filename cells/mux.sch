@@ -36,7 +36,7 @@ C {lab_pin.sym} 720 -130 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 680 -100 0 0 {name=l12 lab=range_n}
 C {lab_pin.sym} 720 -100 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 720 -70 0 1 {name=l14 lab=range_p}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 100 0 0 {name=MN2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 100 0 0 {name=MN2 l=0.6u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 70 0 1 {name=l15 lab=range_p}
 C {lab_pin.sym} 680 100 0 0 {name=l16 lab=range_n}
 C {lab_pin.sym} 720 100 0 1 {name=l17 lab=VSS}
@@ -44,7 +44,9 @@ C {lab_pin.sym} 720 130 0 1 {name=l18 lab=VSS}
 T {MP2, MN2 NMOS has 13 times the PMOS W/L, so the trip
 point sits near the level where MN4 turns off. range_p
 then moves only once MN4 has nearly let go, and the two
-taps are not shorted through MN3 and MN4.} 640 170 0 0 0.2 0.2 {}
+taps are not shorted through MN3 and MN4.
+MN2 has L = 0.6u, the shortest length that the
+sg13_hv VGS rating covers.} 640 170 0 0 0.2 0.2 {}
 T {MP1, MN1, MP2, MN2 see the full VDD (3.6 V) across
 the gate oxide. Accepted, the kit has no thicker oxide.} 140 310 0 0 0.2 0.2 {}
 C {capa.sym} 900 0 0 0 {name=Cw2 m=1 value=5f}
@@ -78,5 +80,5 @@ C {lab_pin.sym} 1720 100 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 1720 130 0 1 {name=l36 lab=vin}
 T {MN4, MP4 half-tap gate, same size as the full-tap
 gate so that both ranges see the same leakage.
-At 3.6 V the on MN4 and the off MP4 and MP3 see
-VDD - 0.3 V, exactly 3.3 V with the tap at 0.3 V.} 1640 170 0 0 0.2 0.2 {}
+At 3.6 V the on MN4 and the off MP4 see VDD - V(tap_half),
+3.30 V at 27 C and 3.31 V at ff, 125 C, where the tap sits 2.8% low.} 1640 170 0 0 0.2 0.2 {}
