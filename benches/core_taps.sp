@@ -14,7 +14,7 @@ XMdiode nload nload 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 
 .save v(tap_full) v(tap_half) i(Vsupply)
 .control
-tran 0.2u 150u
+tran 0.2u 150u 0 0.1u
 let last = length(time)-1
 let idd_ua = -i(Vsupply)[last]*1e6
 if idd_ua > 1

@@ -13,7 +13,7 @@ Vnominal nominal_level 0 {0.3*(1+full_range)}
 
 .save v(VREF) v(nominal_level) i(Vsupply)
 .control
-tran 0.2u 300u
+tran 0.2u 300u 0 0.1u
 let last = length(time)-1
 let nominal = v(nominal_level)[last]
 let vref_v = v(VREF)[last]

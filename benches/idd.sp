@@ -10,14 +10,14 @@ Cload VREF 0 10p
 
 .save v(VREF) i(Vsupply)
 .control
-tran 0.2u 300u
+tran 0.2u 300u 0 0.1u
 meas tran idd_avg avg i(Vsupply) from=250u to=300u
 let idd_ua = -idd_avg*1e6
 echo "idd_ua = $&idd_ua"
 
 * the same ramp at 125 C, for the budget's hot end
 option temp=125
-tran 0.2u 300u
+tran 0.2u 300u 0 0.1u
 meas tran idd_hot_avg avg i(Vsupply) from=250u to=300u
 let idd_125c_ua = -idd_hot_avg*1e6
 echo "idd_125c_ua = $&idd_125c_ua"

@@ -10,7 +10,7 @@ Cload VREF 0 10p
 
 .save v(VREF) i(Vsupply)
 .control
-tran 0.1u 400u
+tran 0.1u 400u 0 0.1u
 let last = length(time)-1
 let final = v(VREF)[last]
 let idd_ua = -i(Vsupply)[last]*1e6

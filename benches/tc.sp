@@ -12,7 +12,7 @@ Bcorner corner_temp 0 v=temper
 
 .control
 * settled VREF after the supply ramp, at the run's temperature
-tran 0.2u 150u
+tran 0.2u 150u 0 0.1u
 let last = length(time)-1
 let vref_ramp = v(VREF)[last]
 let idd_ramp_ua = -i(Vsupply)[last]*1e6

@@ -13,7 +13,7 @@ Vnominal nominal_level 0 {0.3*(1+full_range)}
 * through ngspice's transient fallback
 .save v(VREF) v(nominal_level) i(Vsupply)
 .control
-tran 0.2u 150u
+tran 0.2u 150u 0 0.1u
 let last = length(time)-1
 let idd_ua = -i(Vsupply)[last]*1e6
 if idd_ua > 1

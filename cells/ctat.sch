@@ -11,7 +11,7 @@ C {iopin.sym} 0 -510 0 0 {name=p4 lab=pcas}
 C {iopin.sym} 0 -480 0 0 {name=p5 lab=pbias_c}
 C {iopin.sym} 0 -450 0 0 {name=p6 lab=vg_tap}
 T {M0 and its feed} 200 -640 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=Mf0 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=Mf0 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 220 -400 0 1 {name=l3 lab=VDD}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 220 -70 0 1 {name=l12 lab=VSS}
 T {W/L = 1/4 sets the inversion level that
 flattens the sum with the PTAT term (box fit)} 260 -130 0 0 0.2 0.2 {}
 T {replica and inverting stage} 700 -640 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -400 0 0 {name=Mf1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -400 0 0 {name=Mf1 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -430 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 680 -400 0 0 {name=l14 lab=pbias}
 C {lab_pin.sym} 720 -400 0 1 {name=l15 lab=VDD}
@@ -59,14 +59,14 @@ C {lab_pin.sym} 1000 70 0 0 {name=l29 lab=nd}
 C {lab_pin.sym} 1000 130 0 0 {name=l30 lab=VSS}
 T {dominant pole of the copy loop on nd,
 72 to 74 deg of margin at tt, ss_cold and ff_hot} 1040 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=Mld l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=Mld l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -430 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 980 -400 0 0 {name=l32 lab=pbias_c}
 C {lab_pin.sym} 1020 -400 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 1020 -370 0 1 {name=l34 lab=pbias_c}
 T {diode keeps pbias_c a low-impedance node} 1060 -430 0 0 0.2 0.2 {}
 T {pass device into R2} 1500 -640 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -400 0 0 {name=Mp[1:0] l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -400 0 0 {name=Mp[1:0] l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 1480 -400 0 0 {name=l36 lab=pbias_c}
 C {lab_pin.sym} 1520 -400 0 1 {name=l37 lab=VDD}

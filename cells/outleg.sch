@@ -13,7 +13,7 @@ C {iopin.sym} 0 -450 0 0 {name=p6 lab=vg_tap}
 C {iopin.sym} 0 -420 0 0 {name=p7 lab=tap_full}
 C {iopin.sym} 0 -390 0 0 {name=p8 lab=tap_half}
 T {PTAT share, alpha_p = 1} 200 -640 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=Map l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=Map l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 220 -400 0 1 {name=l3 lab=VDD}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 220 -300 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 220 -270 0 1 {name=l8 lab=tap_full}
 T {CTAT share, alpha_c = 1 (two units,
 as many as the pass device)} 600 -640 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=Mac[1:0] l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=Mac[1:0] l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 580 -400 0 0 {name=l10 lab=pbias_c}
 C {lab_pin.sym} 620 -400 0 1 {name=l11 lab=VDD}

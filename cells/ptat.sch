@@ -10,13 +10,14 @@ C {iopin.sym} 0 -540 0 0 {name=p3 lab=pbias}
 C {iopin.sym} 0 -510 0 0 {name=p4 lab=pcas}
 C {iopin.sym} 0 -480 0 0 {name=p5 lab=ngate}
 T {PTAT loop} 200 -640 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=M3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=M3 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 220 -400 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 220 -370 0 1 {name=l4 lab=x3}
-T {mirror unit, about 0.2 uA,
-moderate inversion for matching} 260 -430 0 0 0.2 0.2 {}
+T {mirror unit, about 0.2 uA. 8u/8u: every PMOS unit
+of both mirrors has 64 um2, which took VREF's sigma
+from 1.8% to 1.5% (0.3 V range, schematic)} 260 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=M5 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 1 {name=l5 lab=x3}
 C {lab_pin.sym} 180 -300 0 0 {name=l6 lab=pcas}
@@ -39,7 +40,7 @@ C {lab_pin.sym} 220 -100 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 -70 0 1 {name=l16 lab=VSS}
 T {W/L = 40 keeps M1 deep in weak inversion,
 so V(R1) stays within 2% of vT ln 8} 260 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=M4 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=M4 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 580 -400 0 0 {name=l18 lab=pbias}
 C {lab_pin.sym} 620 -400 0 1 {name=l19 lab=VDD}

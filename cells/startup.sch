@@ -11,7 +11,7 @@ C {iopin.sym} 0 -510 0 0 {name=p4 lab=pbias}
 C {iopin.sym} 0 -480 0 0 {name=p5 lab=pcas}
 C {iopin.sym} 0 -450 0 0 {name=p6 lab=pbias_c}
 T {output-leg current sense} 200 -640 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=Msc l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=Msc l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=pbias_c}
 C {lab_pin.sym} 220 -400 0 1 {name=l3 lab=VDD}

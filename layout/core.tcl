@@ -33,28 +33,28 @@ file mkdir $out
 # ---------------------------------------------------------------- device table
 #   name   type W    L   nf  drain     gate     source   row
 set devices {
-    M3     p    4    4   1   x3        pbias    VDD      prow
+    M3     p    8    8   1   x3        pbias    VDD      prow
     M5     p    8    1   1   ngate     pcas     x3       prow
-    M4     p    4    4   1   x4        pbias    VDD      prow
+    M4     p    8    8   1   x4        pbias    VDD      prow
     M6     p    8    1   1   pbias     pcas     x4       prow
     Mb3    p    4    4   1   ncas      pbias    VDD      prow
     Mb2    p    1    8   1   pcas      pcas     VDD      prow
-    Mf0    p    2    4   1   f0        pbias    VDD      prow
+    Mf0    p    4    8   1   f0        pbias    VDD      prow
     Mf0c   p    8    1   1   vg        pcas     f0       prow
-    Mf1    p    2    4   1   f1        pbias    VDD      prow
+    Mf1    p    4    8   1   f1        pbias    VDD      prow
     Mf1c   p    8    1   1   nd        pcas     f1       prow
-    Mld    p    4    4   1   pbias_c   pbias_c  VDD      prow
-    Mp0    p    4    4   1   xp        pbias_c  VDD      prow
+    Mld    p    8    8   1   pbias_c   pbias_c  VDD      prow
+    Mp0    p    8    8   1   xp        pbias_c  VDD      prow
     Mpc0   p    8    1   1   vr2       pcas     xp       prow
-    Mp1    p    4    4   1   xp        pbias_c  VDD      prow
+    Mp1    p    8    8   1   xp        pbias_c  VDD      prow
     Mpc1   p    8    1   1   vr2       pcas     xp       prow
-    Map    p    4    4   1   xa        pbias    VDD      prow
+    Map    p    8    8   1   xa        pbias    VDD      prow
     Mapc   p    8    1   1   tap_full  pcas     xa       prow
-    Mac0   p    4    4   1   xc        pbias_c  VDD      prow
+    Mac0   p    8    8   1   xc        pbias_c  VDD      prow
     Macc0  p    8    1   1   tap_full  pcas     xc       prow
-    Mac1   p    4    4   1   xc        pbias_c  VDD      prow
+    Mac1   p    8    8   1   xc        pbias_c  VDD      prow
     Macc1  p    8    1   1   tap_full  pcas     xc       prow
-    Msc    p    4    4   1   xs        pbias_c  VDD      prow
+    Msc    p    8    8   1   xs        pbias_c  VDD      prow
     Mscc   p    8    1   1   sense     pcas     xs       prow
     Mpu3   p    0.5  40  1   pu2       ngate    VDD      prow
     Mpu2   p    0.5  40  1   pu1       ngate    pu2      prow
