@@ -22,11 +22,11 @@ space := $(empty) $(empty)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CELLS := ptat ctat outleg startup
 
-.PHONY: all netlists typ sweep test pytest signoff pending sizing rules review layout lvs layout-png model-check datasheet clean
+.PHONY: all netlists typ sweep test pytest signoff pending sizing rules review crossings layout lvs layout-png model-check datasheet clean
 
 all: netlists
 
-netlists: $(NETLISTS) build/derived/ctat_open.spice
+netlists: $(NETLISTS) build/core/core.spice build/derived/ctat_open.spice
 
 # xschem needs a home folder of its own when runs start together
 build/xschem/%.spice: cells/%.sch xschemrc
@@ -77,6 +77,15 @@ review: netlists build/review/without_m7.spice
 	for range in 0 1; do \
 		signoff sim $(CONFIG) stress --corner ff_hot --at full_range=$$range; \
 	done 2>&1 | tee build/review/dr8.log
+
+# each block's shortest bench once at the crossings, outside CI (doc/crossings.rst)
+CROSSINGS := ss_cold_hv,ff_rwcs_lv,ff_hot_lv,ss_hot_lv,ff_cold_hv,ss_rbcs_lv,ss_rbcs_hv,ff_rwcs_hv
+CROSSING_BENCHES := function vref tc line psrr idd startup stability ctat_loop ptat headroom
+crossings: netlists build/layout/core.gds build/core/core.spice build/derived/ctat_open.spice
+	@mkdir -p build/review
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim review/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/review/crossings.$$bench; \
+	done 2>&1 | tee build/review/crossings.log
 
 # the core's layout: Magic draws it with the kit's generators, then the rhigh
 # layers that Magic leaves out (nSD, EXTBlock) are added to the GDS

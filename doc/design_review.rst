@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before any design work, and its faults were fixed in
 the architecture before the cells were drawn. The table keeps each case with
 the run that now covers it. A second review of the plan added two cases
-(R1 and R2). Figures are from the schematic (no part is drawn yet), from
-``signoff run signoff/lepcurve.toml`` unless the run names another command.
+(R1 and R2). Figures in the DR and R rows are from the first cut, on the
+schematic with estimated wire loads, from ``signoff run
+signoff/lepcurve.toml`` unless the run names another command. The review of
+the first cut below (C1 to C9) has figures from the drawn core: the extracted
+core with the schematic mux and buffer.
 
 .. list-table::
    :header-rows: 1
@@ -79,17 +82,9 @@ the run that now covers it. A second review of the plan added two cases
      - medium
      - The start-up pull-up's gate sits on ngate. Only the RANGE inverters
        keep the full supply.
-     - Bench ``stress``, no row yet (``make review``, ff_hot). Over a 10 us
-       ramp to 3.6 V and at the settled end, the RANGE inverters reach
-       3.60 V. Of the other devices, the tap_half switch reaches 3.308 V
-       |VGS| (MP4 at 0.6 V, MN4 at 0.3 V), 8 mV over the 3.3 V VGS rating
-       at 27 C (SG13G2 Process Specification, Rev. 1.2, Sections 2.4 and
-       2.5), and the start-up pull-up MPu reaches 3.59 V |VDS|, over the
-       3.3 V drain-source maximum in the header of the kit's hv MOS model
-       library. The VGS rating holds for L of at least 0.6 um (NMOS) and
-       0.5 um (PMOS), and the inverter device MN2 has L = 0.5 um. At ss,
-       -40 C and 3.6 V (a scratch corner) the core does not settle: VREF
-       moves by 0.21 V over the last 50 us and the bench fails.
+     - Bench ``stress``, no row (``make review``). The RANGE inverters reach
+       3.60 V as accepted. The figures of every other device, after the
+       start-up and mux changes, are in C8 below.
    * - DR9
      - The plan counted 130 simulations where the rows give about 160.
      - medium
@@ -133,10 +128,157 @@ the run that now covers it. A second review of the plan added two cases
        the extracted core, and the plan has none, so a tap on the wrong
        segment of the drawn R3 would pass.
      - high
-     - signoff/core.toml of kind analog, with the vref, tc and mismatch
-       benches on its fresh extraction.
-     - Not built: the core is not drawn yet, and the case stands on the
-       pending list.
+     - signoff/core.toml of kind analog (DRC, LVS, C-only extraction, row
+       ``taps_27c``), and the core is one extracted cell of
+       signoff/lepcurve.toml, so every row there runs on the extraction.
+     - ``signoff run signoff/core.toml`` ends in SIGNOFF PASS. LVS merges
+       series resistors and does not compare their bodies, so a tap moved by
+       one segment still passes LVS. It moves VREF by 6.7%, which the +-10%
+       rows pass at tt. The planted layout fault is a slip that LVS does
+       catch (see C8).
+
+Review of the first cut
+-----------------------
+The landed first cut was read net by net and run bench by bench, with the
+crossings added to a scratch configuration. These cases came out of it. Figures
+in the last column are from ``signoff run signoff/lepcurve.toml`` on the
+extracted core with the schematic mux and buffer, unless the run names
+another command. doc/crossings.rst has the crossing runs in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and its figure
+   * - C1
+     - ss, -40 C, 3.6 V, from the 10 us ramp: the injector fires again and
+       again at about 1 MHz, the supply current swings from 4.4 to 152 uA
+       and VREF sits near 2.3 V. The op benches find the right point there,
+       so only ramp benches see it.
+     - high
+     - The kick is bounded: Minj and Minjc are 0.5u/20u (were 0.5u/4u).
+       With the old kick the CTAT loop was driven so far that it collapsed
+       on release, and the sense copy of its unit re-armed the pull-up (see
+       failures.rst). The crossing is a corner of signoff/lepcurve.toml
+       (ss_cold_hv).
+     - Rows ``function_corners`` and ``startup`` at ss_cold_hv: +3.63% and
+       at most 27.1 us. At every corner and crossing the core settles
+       within 53.6 us (ss_cold, 0.6 V range).
+   * - C2
+     - 27 C, passives against transistors: VREF -8.2% with ff devices and
+       rhigh wcs at 1.7 V, +8.1% with ss devices and rhigh bcs at 3.6 V.
+       With a mismatch sigma of 1.84% a die there misses the +-10% row at
+       about one sigma.
+     - high
+     - Not mended to the +-6% asked. VREF follows VG extrapolated to 0 K
+       (about 0.8 V), as a bandgap follows its Vg0. The sizing script gives
+       a CTAT weight of 0.761, 0.755, 0.751 and 0.747 at M0 inversion levels
+       of 6.8, 3, 1.5 and 0.7, so no choice of M0 takes the NMOS threshold
+       corner out of VREF. Schematic runs at 27 C and 3.3 V (function bench)
+       split the corners into +5.4% (ss) and -6.3% (ff) from the devices and
+       -2.2% (wcs) and +2.2% (bcs) from rhigh, through M0's current. A lower
+       inversion level cuts the rhigh part only to about 1.2% and leaves a
+       box of 44 ppm/C before M7. The trim of the R3 taps takes this spread
+       out in production. The worse crossing is the fifth corner
+       (ff_rwcs_lv). The mismatch was cut where it comes from instead: a
+       sensitivity run (schematic, tt, 0.6 V range, each device's delvto and
+       factuo stepped by ngspice's alter and weighted by the kit's mismatch
+       coefficients, a scratch deck not kept) put the PTAT mirror's M4
+       (3.7 mV), M0r (2.6 mV), Map (1.7 mV), M1 (1.3 mV), the buffer's M3
+       and M4 (1.25 mV each), M3 (1.2 mV) and Mf1 (1.1 mV) on top. Devices
+       named with a bus index (M2, Mp, Mac, the buffer's pair) were not
+       reached by that run. Every PMOS unit of both core mirrors is now
+       8u/8u (was 4u/4u, Mf0 and Mf1 4u/8u). M0 and M0r keep 1u/4u, because
+       a longer pair moved VG by 4.6 mV (failures.rst).
+     - Rows ``vref_27c`` and ``function_corners``: -8.38% at ff_rwcs_lv,
+       1.7 V, and +7.91% at the crossing ss_rbcs_hv (``make crossings``).
+       Row ``vref_mismatch``: sigma 1.35% (0.3 V) and 1.19% (0.6 V), from
+       1.82% and 1.62% on the same extracted core with the 4u/4u units.
+       At ff_rwcs_lv: see the mismatch run below the table.
+   * - C3
+     - ss devices, rhigh bcs, 1.7 V, 0.3 V range: the tc sweep reads
+       1896 ppm/C, with VREF 0.2259 V at -40 C where a ramp gives 0.3214 V.
+     - high
+     - Cooling a running part reaches no second state. A DC sweep down from
+       27 C gives 0.32142 V at -40 C, and a transient started from the op
+       that the old bench used at -40 C drifts to the same 0.32142 V within
+       500 us, so that op is not a state that the circuit holds. The tc
+       bench now checks its sweep against a settled ramp and walks every
+       step from the one before (failures.rst).
+     - Test ``test_tc_sweep_off_the_ramp_gives_no_figure``. The crossing
+       ss_rbcs_lv reads 111.7 ppm/C (``make crossings``) and VREF at -40 C
+       agrees with the ramp.
+   * - C4
+     - The start-up pull-up Mpu draws 0.65 uA at tt, its release ratio is
+       2.85 at ss, -40 C, 3.6 V, and it has the full VDD across it in the
+       zero state.
+     - medium
+     - Four 0.5u/40u devices in series with their gates on ngate.
+     - Scratch op runs (schematic, nine corners and crossings): 0.21 uA at
+       tt, and a release ratio (eight times the sense current over the
+       pull-up current) of 9.0 at ss_cold_hv, 15.5 at tt and up to 303 at
+       ss_cold. Its gate still sees VDD - V(ngate), 3.30 V at ff_hot.
+   * - C5
+     - tc.sp and tc_without_m7.sp took index 13 of the sweep, 25 C, as 27 C.
+     - low
+     - tc.sp starts its sweeps at 27 C. tc_without_m7.sp runs a one-point
+       sweep at 27 C.
+     - Test ``test_tc_takes_27c_exactly`` (a 5000 ppm/C stand-in), which
+       the old decks fail.
+   * - C6
+     - psrr.sp held RANGE at DC while VDD carried the AC.
+     - low
+     - RANGE follows the supply node, as in line.sp.
+     - psrr tests on a new stand-in, one of which the old deck fails. Row
+       ``psrr_10k``: 35.5 dB at ss_cold, 0.6 V range.
+   * - C7
+     - Mc1 in triode at ff_hot (VDS 33 mV), d1 and d2 at 0.27 and 0.30 V
+       against the 0.2 V written, Mb1 carrying 0.221 uA against M1's
+       0.193 uA.
+     - low
+     - Comments now give the operating points. A wider Mb4 kept Mc1
+       saturated but let V(R1) follow VDD by 0.59 to 1.2% (failures.rst),
+       so the bias stays. Mc1's drain is ngate, which VDD does not move.
+     - Row ``line_vr1``: at most 0.31% (ff_rwcs_lv).
+   * - C8
+     - DR8, DR10 and DR11 had not been run, and DR10 and DR11 not on the
+       extracted core.
+     - medium
+     - Bench ``stress`` (benches/stress.py) reads every MOS device from the
+       netlist that signoff supplies. MN2 in the mux is now 0.6 um long,
+       the shortest length that the VGS rating covers.
+     - DR8, ``make review`` (stress, ff_hot and ss_cold_hv, both ranges):
+       once settled, no device but the four RANGE inverter devices exceeds
+       3.3088 V, reached by the tap_half switch (MN4 on, MP4 off) at
+       VDD - V(tap_half) at ff_hot, 8 mV over the 3.3 V VGS rating at 27 C
+       (SG13G2 Process Specification, Rev. 1.2, Sections 2.4 and 2.5). It is
+       accepted like the inverters and goes into the datasheet. During the
+       ramp, up to 3.56 V VGS (ss_cold_hv) and 3.58 V VDS (ff_hot)
+       appear for a few us. DR10: the buffer's input-to-output drift over -40 to
+       125 C is at most 5.0 uV on the extracted core. DR11: at ss_cold, 0.6 V
+       range, tap_full rejects 35.5 dB at 10 kHz, short of the 40 dB that
+       the plan aimed at, and the output 35.5 dB against the 30 dB row.
+   * - C9
+     - The buffer sources only its class-A pull-up: a 10 uA, 2 us load
+       pulls VREF to -0.22 V at ss_cold.
+     - medium
+     - Not in this change. It goes with the model and the datasheet, which
+       state the ADC's reference current.
+     - None yet.
+
+The vref row's 40 seeds were also run once at the fifth corner, outside CI:
+``signoff sim signoff/lepcurve.toml vref --corner ff_rwcs_lv --samples 40``
+gave a sigma of 1.42% (0.3 V range) and 1.27% (0.6 V range) on the extracted
+core, so a die there lies 1.1 sigma inside the +-10% row.
+
+The layout itself has one planted fault, tests/faults/ptat_unit_as_m1.patch in
+signoff/core.toml: one M2 unit of the common-centroid array wired as M1. LVS
+catches it (M1 160 um wide in the layout against 80 um, M2 560 um against
+640 um).
 
 Changes after the review
 ------------------------
@@ -149,3 +291,9 @@ have not had a review of their own.
   capacitor on vin.
 - The core currents are lower than planned: Iptat 0.21 uA and Ictat
   0.87 uA at tt, for 13.6 uA in total with the buffer.
+- After the review of the first cut: the start-up pull-up is a stack of four
+  long devices and the injectors are 0.5u/20u (C1, C4), every PMOS unit of
+  the core's two mirrors is 8u/8u (C2), the mux's MN2 is 0.6 um long (C8),
+  and the core is drawn and simulated on its extraction. The op benches start
+  from a ramped transient and the line and tc sweeps from 3.6 V, because a
+  plain op on the extracted core fails at 1.7 V (failures.rst).

@@ -86,3 +86,91 @@ Bench faults
   ramp transient at 125 C.
 - ptat.sp and headroom.sp used {full_range}, which is only defined where a row
   sets it. Those benches tie RANGE high.
+
+Start-up relaxation at ss, -40 C, 3.6 V
+---------------------------------------
+From the 10 us ramp at ss, -40 C and 3.6 V the core never settled. The
+injector's gate sg swung between 3.5 mV and 2.76 V at about 1 MHz, the supply
+current between 4.4 and 152 uA, and VREF sat near 2.3 V (``signoff sim``
+function on the schematic with the corner added to a scratch configuration).
+The injectors (then 0.5u/4u) pulled pbias down to 1.4 V and pcas to 0.03 V at
+this supply, which drove the CTAT loop far past its point (vr2 at 1.86 V). On
+release, M0r pulled nd to ground, and nd only recovers through Mf1 at half of
+Iptat into the 2.4 pF of Cc, about 20 us. The sense copy of the CTAT unit saw no
+current for that time, and the pull-up fired the injector again within 0.1 us.
+
+We first added a PTAT unit to the sense, so that a CTAT dip could not re-fire
+the injector, together with a weaker pull-up. That started at 3.6 V, but at ss,
+-40 C, 1.7 V the injector was then released by a few nA of PTAT current, and
+the core crept up for 281 us before it settled. That sense was dropped.
+
+The fix bounds the kick instead. Minj and Minjc are 0.5u/20u, and the pull-up
+is four 0.5u/40u devices in series. The core now settles within 13.7 us at every
+corner and crossing, and the standing pull-up current at tt fell from 0.65 uA
+to 0.21 uA.
+
+A false operating point in the tc sweep
+---------------------------------------
+At ss, rhigh bcs, 1.7 V, 0.3 V range, the tc bench read 1896 ppm/C on the first
+cut and 135 ppm/C after the start-up fix, with VREF 1.5 mV low at -40 C. A DC
+sweep down from 27 C gave 0.32142 V at -40 C, while an op solved from nothing
+at -40 C gave 0.31995 V. A 2 ms transient started from that op drifted back to
+0.32142 V within 500 us, so the second point is not a state that the circuit
+holds. The tc bench took its -40 C point from such an op.
+The bench now checks its sweep against a settled supply ramp at the run's
+temperature, and every temperature step starts from the one before, away from
+27 C in both directions. The same crossing now reads 107.8 ppm/C.
+
+Operating points on the extracted core
+--------------------------------------
+With the extracted core in place, a plain op at 1.7 V failed every ngspice
+method (gmin and source stepping) and ended in the transient fallback, which at
+tt found VREF at 0.389 V in the 0.6 V range. At 3.3 and 3.6 V the op still
+converged. The extraction leaves the body of each rhigh segment as a node of its
+own, joined only by capacitors and signoff's 1e15 ohm resistor to ground, which
+the DC matrix hardly sees. ``.option rshunt=1e12`` let the op converge, but
+source stepping then found a start-up state with 0.18 uA in the core.
+The op benches (ptat, headroom, psrr, stability) now take the op from a 100 us
+transient with the supplies ramped over 10 us (ngspice's ``optran``). That
+command zeroes every later DC sweep in the same run, so the line and tc benches
+do not use it. Their sweeps start at 3.6 V, where the op converges, and walk the
+supply down point by point.
+
+Probes of inner nets after extraction
+-------------------------------------
+After the core became one extracted cell, the line, ptat and headroom benches
+stopped with "RHS invalid". signoff does not rename probes, and the extracted
+netlist is flat with names such as xptat_s2. The benches now probe those names
+(``v(xdut.xcore.xptat_s2)``), and the layout labels each probed net in the
+top cell.
+
+Time step too small in the ramp benches
+---------------------------------------
+Two mismatch samples of the vref bench (tt, 0.3 V range) stopped with "Timestep
+too small" on node vdd about 5 us into the supply ramp. A 0.1 us bound on the
+time step lets them through at twice the run time. The ramp benches (function,
+vref, idd, startup, tc, core_taps) all carry it.
+
+A stale core schematic
+----------------------
+`make netlists` rebuilds the leaf netlists but not build/core/core.spice, the
+joined schematic of the core. A `signoff sim ... --schematic` after a size change
+then ran the old core and showed no change at all. `make netlists` now
+rebuilds the core's schematic too.
+
+Longer M0 and M0r for matching
+------------------------------
+M0 and M0r (1u/4u) are among the largest mismatch sources. At 2u/8u, the same
+W/L, VG fell by about 4.6 mV and VREF by 1.37% at tt, with the box unchanged
+(12.98 ppm/C). Narrowing them to 1.7u/8u restored the level but tilted the
+curve to 50.9 ppm/C, because VG's slope follows M0's inversion level closely.
+Both were undone. Re-centring would need new R1 and R2 unit counts and a new
+layout, and waits for the trim.
+
+A lower cascode bias for Mc1
+----------------------------
+Mc1 enters triode at ff, 125 C (VDS 33 mV). With Mb4 at 2u/8u instead of 1u/8u,
+d1 fell to 0.10 to 0.20 V and Mc1 stayed saturated, but V(R1) then moved 0.79%
+(tt) and 1.2% (ss_cold) from 1.7 to 3.6 V, over the 0.5% of the line_vr1 row.
+At 1.5u/8u it still moved 0.59% at ss_cold. Mb4 stays at 1u/8u, and Mc1's triode
+at the hot end is harmless because its drain is ngate, which VDD does not move.
