@@ -124,8 +124,10 @@ and the two planted circuit faults are not built yet.
 `make model-check` and `make datasheet` are not built yet and fail.
 
 The test command is `make test`, which `.ci/run` calls after installing what it
-needs. In a clean clone on 8 cores the signoff run took 57 s for 165
-simulations, and the whole of `.ci/run` 63 s.
+needs. In a clean clone on 8 cores with an empty HOME, the whole of `.ci/run`
+took 11 min 1 s. Most of it is signoff/lepcurve.toml, 219 simulations on the
+extracted core, where the ops started from a ramped transient and the tc sweeps
+that walk the supply down at every temperature take the longest.
 
 ## Layout of the repository
 
