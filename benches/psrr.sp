@@ -16,13 +16,29 @@ optran 0 0 0 100n 100u 10u
 op
 let idd_ua = -i(Vsupply)*1e6
 if idd_ua > 1
-  ac dec 10 10 1meg
+  ac dec 20 10 10meg
   meas ac gain_10k find vdb(VREF) at=10k
   let psrr_10k_db = -gain_10k
   meas ac gain_10k_tap find vdb(xdut.tap_full) at=10k
   let psrr_tap_10k_db = -gain_10k_tap
   echo "psrr_10k_db = $&psrr_10k_db"
   echo "psrr_tap_full_10k_db = $&psrr_tap_10k_db"
+
+  * worst rejection over the sweep
+  let gain_db = vdb(VREF)
+  let hertz = real(frequency)
+  let worst = 0
+  let point = 1
+  while point < length(gain_db)
+    if gain_db[point] > gain_db[worst]
+      let worst = point
+    end
+    let point = point + 1
+  end
+  let psrr_worst_db = -gain_db[worst]
+  let psrr_worst_hz = hertz[worst]
+  echo "psrr_worst_db = $&psrr_worst_db"
+  echo "psrr_worst_hz = $&psrr_worst_hz"
 else
   echo "core carries no current: idd $&idd_ua uA"
 end

@@ -174,3 +174,24 @@ d1 fell to 0.10 to 0.20 V and Mc1 stayed saturated, but V(R1) then moved 0.79%
 (tt) and 1.2% (ss_cold) from 1.7 to 3.6 V, over the 0.5% of the line_vr1 row.
 At 1.5u/8u it still moved 0.59% at ss_cold. Mb4 stays at 1u/8u, and Mc1's triode
 at the hot end is harmless because its drain is ngate, which VDD does not move.
+
+Measures on the noise plot
+--------------------------
+We first meant to read the noise figures with `meas` on the noise1 plot
+(spot density with find ... at=1k, band power with integ). In ngspice-45, on a
+scratch deck of one resistor and a capacitor, every such measure failed, as
+`meas noise`, `meas ac` and `meas sp` alike, and left its old value. The deck now only writes the spectra (noise_spectra.raw), and
+benches/noise.py interpolates and integrates them on straight log-log segments,
+the rule that ngspice uses for its own totals. It agrees with ngspice's
+onoise_total over 10 Hz to 100 kHz to 0.01% (166.79 uV at tt, 0.6 V range,
+extracted core with schematic mux and buffer).
+
+Per-device totals that do not add up
+------------------------------------
+The noise2 plot of a noise run from 10 Hz to 100 kHz (tt, 0.6 V range) holds
+an integrated total for every device
+(onoise_total_n.xdut.xcore.x75.nsg13_hv_pmos and so on). For the kit's devices
+these did not add up: their root sum of squares was 16 mV against an
+onoise_total of 0.167 mV. The per-device spectra of the noise1 plot add up to
+onoise_spectrum exactly at every frequency, so benches/noise.py integrates
+those over the band instead, and stops if they ever fail to add up.

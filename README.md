@@ -65,6 +65,40 @@ with every block's shortest bench, and every figure met its limit there
 (doc/crossings.rst). The design review's runs and the project's own rows are
 in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
 
+### Noise and supply rejection
+
+benches/noise.sp runs a .noise analysis of the whole circuit at VREF, with a
+10 pF load, from 0.1 Hz to 100 kHz, and benches/noise.py reads the spectra
+that it writes. The 0.1 to 10 Hz peak to peak is taken as 6.6 times the rms of
+that band. benches/psrr.sp sweeps the supply from 10 Hz to 10 MHz and gives the
+rejection at 10 kHz and the smallest rejection over the sweep. These figures
+have no limit. They are recorded as goals for the datasheet and will move when
+the buffer changes. The table below comes from
+`signoff sim signoff/lepcurve.toml noise --corner CORNER --at full_range=R`
+(and the same for psrr), with the core extracted (C only) and the mux and
+buffer on their schematics.
+
+| figure | tt, 0.3 V | tt, 0.6 V | ss_cold, 0.3 V | ss_cold, 0.6 V |
+|---|---|---|---|---|
+| noise density at 1 kHz (nV/sqrt(Hz)) | 404 | 731 | 426 | 791 |
+| noise from 0.1 to 10 Hz, peak to peak (uV) | 177 | 323 | 186 | 348 |
+| noise from 10 Hz to 100 kHz, rms (uV) | 89.8 | 167 | 97.9 | 180 |
+| rhigh share of the 10 Hz to 100 kHz noise power | 22.1% | 20.9% | 19.6% | 17.8% |
+| PSRR at 10 kHz (dB) | 44.5 | 38.5 | 41.5 | 35.5 |
+| smallest PSRR from 10 Hz to 10 MHz (dB) | 24.4 at 178 kHz | 19.7 at 158 kHz | 25.1 at 126 kHz | 20.6 at 100 kHz |
+
+In every one of these runs the largest contributor is M4 of the PTAT cell, the
+PMOS on the pbias side of the PTAT mirror (x75 in the extraction), with 18 to
+21% of the 10 Hz to 100 kHz noise power. The two units of the CTAT cell's Mp
+mirror (x224 and x74) follow with 8 to 11% each. The extracted core has flat
+device names, so the script prints each contributor's nets too. The 0.6 V
+range is noisier than the 0.3 V range by about the ratio of its tap.
+
+The kit gives some fully-on MOS switches negative thermal noise, which would
+make .noise read low. The on switches of the mux (MN3 in the 0.6 V range, MN4
+in the 0.3 V range) read 3.6 and 3.5 uV rms from 10 Hz to 100 kHz at tt, both
+positive, and benches/noise.py refuses a spectrum with a negative or nan value.
+
 ## Layout
 
 ![core layout](doc/core_layout.png)
@@ -104,7 +138,12 @@ catches. It ends in SIGNOFF PASS.
 `signoff run signoff/lepcurve.toml` judges the whole circuit on the extracted
 core. It ends in SIGNOFF OPEN, which means that everything that failed stands
 in signoff/pending: the real-number model and its agreement row, the datasheet
-and the two planted circuit faults are not built yet.
+and one of the two planted circuit faults are not built yet. The planted fault
+tests/faults/mux_gates_swapped.patch swaps range_p and range_n on the gates of
+the mux's transmission gates, so RANGE selects the other tap, and the row
+function_typ catches it (VREF error -50.2% in the 0.6 V range and +99.0% in
+the 0.3 V range at tt, from `signoff sim signoff/lepcurve.toml function
+--corner tt` on a patched copy).
 
 ## Use
 
