@@ -113,7 +113,7 @@ layout-png: doc/core_layout.png
 doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds $@
 
-model-check datasheet:
+model-check:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:
@@ -138,3 +138,85 @@ build/review/without_m7.spice: $(CORE_CELLS:%=build/xschem/%.spice) spice/core.s
 	  sed -e '/^XM7 /d' -e 's/^\.subckt outleg /.subckt outleg_without_m7 /' build/xschem/outleg.spice; \
 	  sed -e 's/^\.subckt core /.subckt core_without_m7 /' -e 's/ outleg$$/ outleg_without_m7/' -e 's/^\.ends core/.ends/' spice/core.spice; \
 	  sed -e 's/^\.subckt lepcurve /.subckt lepcurve_without_m7 /' -e 's/ core$$/ core_without_m7/' -e 's/^\.ends lepcurve/.ends/' spice/lepcurve.spice; } > $@
+
+# the extracted core with M7 removed, for the datasheet's temperature plot
+build/extracted/core.spice: build/layout/core.gds build/core/core.spice
+	signoff extract signoff/core.toml core
+
+build/derived/without_m7_extracted.spice: build/extracted/core.spice scripts/extracted_without_m7.py spice/lepcurve.spice
+	@mkdir -p build/derived
+	$(PYTHON) scripts/extracted_without_m7.py build/extracted/core.spice $@.tmp
+	sed -e 's/^\.subckt lepcurve /.subckt lepcurve_without_m7 /' -e 's/ core$$/ core_without_m7/' -e 's/^\.ends lepcurve/.ends/' \
+		spice/lepcurve.spice >> $@.tmp
+	@grep -q ' core_without_m7$$' $@.tmp || { echo "lepcurve_without_m7 does not use core_without_m7"; exit 1; }
+	mv $@.tmp $@
+
+# datasheet: the whole run's values, single-bench runs at tt, and the plots
+SHEET := scripts/datasheet
+SHEET_VALUES ?= build/signoff/lepcurve/spec/values.csv
+SHEET_RUNS := build/sim-datasheet
+SHEET_PLOTS := doc/vref_temperature.png doc/vref_supply.png doc/psrr.png doc/startup.png doc/phase_margin.png doc/load_step.png
+LOADSTEP_DATA ?= loadstep.data
+TT_BOTH := --corner tt --at vdd=3.3 --at full_range=0,1
+
+sheet_tc := tc $(TT_BOTH)
+sheet_tc_without_m7 := tc_without_m7_extracted $(TT_BOTH)
+sheet_line := line $(TT_BOTH)
+sheet_psrr := psrr_curve $(TT_BOTH)
+sheet_startup := startup $(TT_BOTH)
+sheet_stability := stability $(TT_BOTH) --at cload=2p,5p,10p,15p,20p
+sheet_loadstep := loadstep $(TT_BOTH)
+
+sheet_deck_tc := benches/tc.sp
+sheet_deck_tc_without_m7 := benches/tc_without_m7_extracted.sp build/derived/without_m7_extracted.spice
+sheet_deck_line := benches/line.sp
+sheet_deck_psrr := benches/psrr_curve.sp
+sheet_deck_startup := benches/startup.sp
+sheet_deck_stability := benches/stability.sp
+sheet_deck_loadstep := benches/loadstep.sp
+
+datasheet: doc/datasheet.rst
+
+doc/datasheet.rst: $(SHEET_VALUES) $(SHEET_PLOTS) doc/core_layout.png $(CONFIG) \
+		$(addprefix $(SHEET)/,generate.py values.py figures.toml datasheet.rst.in)
+	$(PYTHON) $(SHEET)/generate.py $(SHEET_VALUES) $(CONFIG) $(SHEET_RUNS) $@
+
+# the sheet with what is missing marked as such, for a look while rows are built
+.PHONY: datasheet-draft
+datasheet-draft: $(SHEET_VALUES)
+	@mkdir -p build/datasheet
+	$(PYTHON) $(SHEET)/generate.py --draft $(SHEET_VALUES) $(CONFIG) $(SHEET_RUNS) build/datasheet/datasheet.rst
+
+$(SHEET_VALUES):
+	@echo "$@ is missing: a whole signoff run $(CONFIG) writes it (make signoff)"; exit 1
+
+benches/%.sp:
+	@echo "$@ is missing, and make $(MAKECMDGOALS) runs it"; exit 1
+
+# One bench at tt per folder, both ranges one after the other. The command
+# file is written last, so a folder without it holds no finished run.
+.SECONDEXPANSION:
+$(SHEET_RUNS)/%/command: $$(sheet_deck_$$*) $(NETLISTS) build/core/core.spice build/layout/core.gds $(CONFIG)
+	@rm -f $@
+	signoff sim $(CONFIG) $(sheet_$*) -j 1 --out $(SHEET_RUNS)/$*
+	echo "signoff sim $(CONFIG) $(sheet_$*)" > $@
+
+PLOT_DEPS := $(SHEET)/plotting.py $(SHEET)/wrdata.py $(SHEET)/values.py
+
+doc/vref_temperature.png: $(SHEET_RUNS)/tc/command $(SHEET_RUNS)/tc_without_m7/command $(SHEET)/plot_temperature.py $(PLOT_DEPS)
+	$(PYTHON_EXE) $(SHEET)/plot_temperature.py $(SHEET_RUNS)/tc $(SHEET_RUNS)/tc_without_m7 $@
+
+doc/vref_supply.png: $(SHEET_RUNS)/line/command $(SHEET)/plot_supply.py $(PLOT_DEPS)
+	$(PYTHON_EXE) $(SHEET)/plot_supply.py $(SHEET_RUNS)/line $@
+
+doc/psrr.png: $(SHEET_RUNS)/psrr/command $(SHEET)/plot_psrr.py $(PLOT_DEPS)
+	$(PYTHON_EXE) $(SHEET)/plot_psrr.py $(SHEET_RUNS)/psrr $@
+
+doc/startup.png: $(SHEET_RUNS)/startup/command $(SHEET)/plot_startup.py $(PLOT_DEPS)
+	$(PYTHON_EXE) $(SHEET)/plot_startup.py $(SHEET_RUNS)/startup $@
+
+doc/phase_margin.png: $(SHEET_RUNS)/stability/command $(SHEET)/plot_phase_margin.py $(PLOT_DEPS)
+	$(PYTHON_EXE) $(SHEET)/plot_phase_margin.py $(SHEET_RUNS)/stability $@
+
+doc/load_step.png: $(SHEET_RUNS)/loadstep/command $(SHEET)/plot_load_step.py $(PLOT_DEPS)
+	$(PYTHON_EXE) $(SHEET)/plot_load_step.py $(SHEET_RUNS)/loadstep $(LOADSTEP_DATA) $@

@@ -26,6 +26,11 @@ if idd_min_ua > 1
   echo "vref_1v7_v = $&vref_1v7"
   echo "vref_3v6_v = $&vref_3v6"
   echo "vr1_change_pct = $&vr1_change_pct"
+
+  * the curve, into the run folder for the datasheet
+  set wr_singlescale
+  set wr_vecnames
+  wrdata line_curve.data v(VREF)
 else
   echo "core current missing in the sweep: lowest $&idd_min_ua uA"
 end

@@ -20,6 +20,11 @@ if idd_ua > 1
   let settle_us = (settled-10u)*1e6
   echo "settle_us = $&settle_us"
   echo "final_vref_v = $&final"
+
+  * the waveform, into the run folder for the datasheet
+  set wr_singlescale
+  set wr_vecnames
+  wrdata startup_curve.data v(VREF)
 else
   echo "core carries no current: idd $&idd_ua uA"
 end

@@ -64,6 +64,7 @@ set cold_offset_min = "$&cold_offset_min"
 set cold_idd_min = "$&cold_idd_min"
 set v27 = "$&v27"
 set vref_m40 = "$&vref_m40"
+set cold_plot = $curplot
 
 if $steps > 0
   dc vsupply 3.6 $vdd_value -$step_v temp 27 125 7
@@ -81,6 +82,7 @@ repeat 15
   let hot_idd[k] = -i(Vsupply)[keep[k]]*1e6
   let k = k+1
 end
+set hot_plot = $curplot
 
 * the sweep's point at the run's temperature must agree with the ramp
 let vref_sweep = $v27
@@ -106,6 +108,28 @@ if (start_error < 1e-3) and (idd_min_ua > 1) and ($idd_ramp_ua > 1)
   echo "vref_m40_v = $&vref_m40"
   echo "vref_125_v = $&vref_125"
   echo "offset_drift_mv = $&offset_drift_mv"
+
+  * the curve from -40 to 125 C, into the run folder for the datasheet
+  setplot new
+  let temperature = vector(25)
+  let vref = vector(25)
+  let cold_curve = {$cold_plot}.cold
+  let hot_curve = {$hot_plot}.hot
+  let k = 0
+  repeat 11
+    let temperature[k] = -40+6.7*k
+    let vref[k] = cold_curve[10-k]
+    let k = k+1
+  end
+  repeat 14
+    let temperature[k] = 27+7*(k-10)
+    let vref[k] = hot_curve[k-10]
+    let k = k+1
+  end
+  setscale temperature
+  set wr_singlescale
+  set wr_vecnames
+  wrdata tc_curve.data vref
 else
   echo "no valid sweep: off the ramp by $&start_error, lowest core current $&idd_min_ua uA"
 end

@@ -1,0 +1,53 @@
+"""VREF during the load steps at tt, both ranges, from the loadstep bench's data.
+
+    plot_load_step.py LOADSTEP_RUNS DATA_FILE OUT.png [START_US]
+
+DATA_FILE is the name that the bench gives wrdata, with columns time and v(VREF).
+Changes are taken from VREF at START_US (default 150), after the start-up.
+"""
+
+import sys
+from pathlib import Path
+
+import plotting
+from wrdata import DataError, range_runs, read_wrdata
+
+
+def main(folder, name, target, start_us="150"):
+    runs = range_runs(folder, name)
+    start = float(start_us) * 1e-6
+    traces = {}
+    for full_range in (0, 1):
+        if full_range not in runs:
+            raise DataError(f"no run of the {plotting.RANGES[full_range]}")
+        data = read_wrdata(runs[full_range], ["time", "v(VREF)"])
+        shown = [(time, vref) for time, vref in zip(data["time"], data["v(VREF)"]) if time >= start]
+        if len(shown) < 2:
+            raise DataError(f"{runs[full_range]}: no data after {start_us} us")
+        before = shown[0][1]
+        traces[full_range] = [(time * 1e6, (vref - before) * 1e3) for time, vref in shown]
+
+    # Each step lasts 2 us in a run of hundreds, so each panel is centred on
+    # the lowest or the highest point of the 0.6 V range.
+    fig, axes = plotting.figure(rows=2, height=4.2, sharex=False)
+    for axis, (title, pick) in zip(axes, (("droop", min), ("rise", max))):
+        centre = pick(traces[1], key=lambda point: point[1])[0]
+        for full_range, trace in traces.items():
+            window = [(time, change) for time, change in trace if centre - 5 <= time <= centre + 15]
+            axis.plot([time for time, _ in window], [change for _, change in window],
+                      color=plotting.COLOURS[full_range], label=plotting.RANGES[full_range])
+        axis.set_title(title)
+        axis.set_ylabel("VREF change (mV)")
+        axis.set_xlim(centre - 5, centre + 15)
+    axes[0].legend()
+    axes[-1].set_xlabel("time (us)")
+    plotting.save(fig, target, [Path(folder) / "spec" / "*" / "*" / name])
+
+
+if __name__ == "__main__":
+    if len(sys.argv) not in (4, 5):
+        sys.exit(__doc__.strip())
+    try:
+        main(*sys.argv[1:])
+    except DataError as error:
+        sys.exit(f"plot_load_step: {error}")
