@@ -2,9 +2,9 @@
 
     generate.py [--draft] VALUES_CSV CONFIG RUNS_FOLDER OUT.rst
 
-Any missing figure or plot fails it. A draft prints them as missing instead,
-for a look at the sheet while rows are still being built, and is never
-written to doc/.
+Any missing figure or plot fails it. A draft (make datasheet-draft, into
+build/datasheet/) prints them as missing instead, for a look at the sheet
+while rows are still being built.
 """
 
 import json
@@ -67,7 +67,7 @@ def load_figures(path=FIGURES):
 def measure(sheet, values, draft=False):
     """Every line of the tables, or all the reasons why some can't be filled."""
     lines, problems = [], []
-    for figure in sheet["figure"]:
+    for figure in sheet.get("figure", []):
         show = figure.get("show", COLUMNS)
         try:
             result = spread(values, figure["row"], figure.get("where"), unit=figure["unit"],
