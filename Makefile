@@ -60,7 +60,9 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest rules signoff pending
+test: pytest rules signoff
+	$(MAKE) model-check CORNER=ss
+	$(MAKE) pending
 
 # design-review runs too long for CI, recorded in doc/design_review.rst
 review: netlists build/review/without_m7.spice
@@ -113,8 +115,24 @@ layout-png: doc/core_layout.png
 doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds $@
 
-model-check:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+# lepcurve_model's testbench in Icarus and Verilator, with the coefficients that
+# the model bench fits at one corner (CORNER=ss is the locked ss_cold corner)
+CORNER ?= tt
+MODEL_CORNER := $(or $(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot),$(CORNER))
+MODEL_RUN := build/model/$(MODEL_CORNER)
+MODEL_SOURCES := model/lepcurve_model.sv model/lepcurve_model_tb.sv
+
+model-check: netlists build/layout/core.gds build/core/core.spice
+	@rm -rf $(MODEL_RUN)
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --out $(MODEL_RUN)/fit
+	cp $(MODEL_RUN)/fit/spec/model/$(MODEL_CORNER)/lepcurve_coefficients.svh $(MODEL_RUN)/
+	iverilog -g2012 -I $(MODEL_RUN) -o $(MODEL_RUN)/icarus.vvp $(MODEL_SOURCES)
+	vvp -n $(MODEL_RUN)/icarus.vvp | tee $(MODEL_RUN)/icarus.log
+	@grep -q '^lepcurve_model_tb: PASS' $(MODEL_RUN)/icarus.log
+	verilator --binary --timing -Wall -I$(MODEL_RUN) --Mdir $(MODEL_RUN)/verilator \
+		--top-module lepcurve_model_tb -o lepcurve_model_tb $(MODEL_SOURCES) >$(MODEL_RUN)/verilator_build.log
+	$(MODEL_RUN)/verilator/lepcurve_model_tb | tee $(MODEL_RUN)/verilator.log
+	@grep -q '^lepcurve_model_tb: PASS' $(MODEL_RUN)/verilator.log
 
 clean:
 	rm -rf build

@@ -262,10 +262,10 @@ def main(argv):
     print(f"worst_temp_c = {worst_temp:g}")
     print(f"fit_residue_mv = {coefficients['fit_residue_v'] * 1e3:.4f}")
     print(f"startup_us = {coefficients['startup_delay_ns'] / 1e3:.2f}")
-    print(f"m7_125c_mv = {float(np.ravel(fit.m7_volts(coefficients, 125.0))[0]) * 1e3:.4f}")
+    print(f"m7_125c_mv = {fit.at(fit.m7_volts(coefficients, 125.0)) * 1e3:.4f}")
     print(f"mirror_gain = {coefficients['mirror_gain']:.6f}")
     for name in fit.RANGES:
-        print(f"offset_{name}_27c_mv = {float(np.ravel(fit.offset_volts(coefficients, name, 27.0))[0]) * 1e3:.4f}")
+        print(f"offset_{name}_27c_mv = {fit.at(fit.offset_volts(coefficients, name, 27.0)) * 1e3:.4f}")
         print(f"vref_{name}_27c_v = {model[(name, 27.0)]:.6f}")
     return 0
 

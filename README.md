@@ -34,6 +34,43 @@ the half or full tap of R3, and a two-stage Miller buffer drives it onto VREF.
 | RANGE | input | low selects 0.3 V, high selects 0.6 V (static, VDD domain) |
 | VREF | output | buffered reference, 2 to 20 pF load |
 
+## Model
+
+model/lepcurve_model.sv is a real-number model of the whole IP for chip-level
+simulation in Icarus and Verilator. VREF is built from the same terms as the
+circuit, each fitted to ngspice runs of the core and buffer blocks at one
+corner:
+
+    V(R1)    = a T + b + c (T - 300.15 K)^2
+    VG       = VG0 (1 - T/Tr) + VGr T/Tr - eta vT ln(T/Tr) + d (T - Tr)^2
+    tap_full = g (R3/R1 V(R1) + R3/R2 VG) - m exp((T - Tr)/Tm) + k (VDD - VDDfit)
+    VREF     = tap + offset(T) + line (VDD - VDDfit)
+
+The M7 term (m, Tm) is the current that M7 leaks off R3's top. The 0.3 V range
+takes HALF_RATIO of the full tap, and each range has its own buffer offset
+(quadratic in T) and line term. VREF stays at 0 V until VDD has been above
+1.6 V for the fitted start-up delay, and while RANGE is unknown.
+
+| port | direction | type | function |
+|---|---|---|---|
+| vdd | input | real | supply, V |
+| temp_c | input | real | die temperature, C |
+| range_full | input | logic | RANGE: 1 selects 0.6 V, 0 selects 0.3 V |
+| vref | output | real | buffered reference, V |
+
+The coefficients are parameters of the module. The model bench
+(benches/model.py, bench `model` in signoff/lepcurve.toml) fits them at each
+corner from a sweep of the core with its taps free and of one buffer per range
+on a fixed input, at 11 temperatures from -37.5 to 122.5 C that avoid the
+check points, and from a 10 us ramp of the same blocks for the start-up delay.
+It writes them as lepcurve_coefficients.svh in its run folder, runs the
+model's testbench in Icarus, and compares the model with the whole circuit at
+-40, 27, 85 and 125 C in both ranges. Its largest difference is
+model.error_mv. `make model-check CORNER=ss` fits at ss_cold and runs the same
+testbench in Icarus and in Verilator: VREF at the four temperatures against
+the fit, RANGE changes, a supply dip below 1.7 V, and power-up with RANGE
+unknown (Icarus only, since Verilator is two-state).
+
 ## Results
 
 Every figure below is from `signoff run signoff/lepcurve.toml`, with the core
@@ -151,7 +188,7 @@ the 0.3 V range at tt, from `signoff sim signoff/lepcurve.toml function
 |---|---|
 | `make typ` | the whole circuit at tt, both ranges, VREF and supply current |
 | `make sweep VDD=1.7` | the benches at every corner with the supply set to VDD |
-| `make test` | pytest, then `signoff run` on each configuration in signoff/, then signoff/pending |
+| `make test` | pytest, then `signoff run` on each configuration in signoff/, `make model-check CORNER=ss`, then signoff/pending |
 | `make review` | design-review runs outside CI (slow ramp, supply dip, TC without M7, device stress) |
 | `make crossings` | every block's shortest bench at the eight crossings (review/crossings.toml), outside CI |
 | `make sizing` | the hand sizing of the core and buffer (scripts/sizing.py) |
@@ -159,10 +196,10 @@ the 0.3 V range at tt, from `signoff sim signoff/lepcurve.toml function
 | `make lvs` | Magic's extraction of the core, matched against the schematic, into build/extracted/core.spice |
 | `make layout-png` | doc/core_layout.png, rendered from the GDS |
 | `make rules` | LU.b tie distance and wide-line spacing of build/layout/core.gds (scripts/layout_rules.py) |
+| `make model-check CORNER=ss` | the model's coefficients fitted at ss_cold, and its testbench in Icarus and Verilator |
 | `make datasheet` | doc/datasheet.rst and its plots, from the last whole run and single-bench runs at tt |
 | `make datasheet-draft` | the same sheet with missing figures marked, in build/datasheet/ |
 
-`make model-check` is not built yet and fails.
 
 ## Datasheet
 
