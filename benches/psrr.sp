@@ -39,6 +39,12 @@ if idd_ua > 1
   let psrr_worst_hz = hertz[worst]
   echo "psrr_worst_db = $&psrr_worst_db"
   echo "psrr_worst_hz = $&psrr_worst_hz"
+
+  * the curve, into the run folder for the datasheet
+  let psrr_db = -gain_db
+  set wr_singlescale
+  set wr_vecnames
+  wrdata psrr_curve.data psrr_db
 else
   echo "core carries no current: idd $&idd_ua uA"
 end

@@ -231,7 +231,7 @@ def test_tc_curve_known_answer(tmp_path):
 
 def test_tc_twin_differs_only_in_netlist():
     tc = (ROOT / "benches" / "tc.sp").read_text().splitlines()
-    twin = (ROOT / "benches" / "tc_without_m7_extracted.sp").read_text().splitlines()
+    twin = (ROOT / "benches" / "tc_without_m7.sp").read_text().splitlines()
     assert len(tc) == len(twin)
     changed = [(a, b) for a, b in zip(tc, twin) if a != b]
     assert [b for _, b in changed[1:]] == [".include build/derived/without_m7_extracted.spice",

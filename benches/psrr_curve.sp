@@ -1,35 +1,0 @@
-lepcurve psrr_curve: supply rejection at the buffer output, 10 Hz to 10 MHz
-.include spice/lepcurve.spice
-
-Vsupply supply 0 dc {vdd} ac 1
-Rsupply supply VDD 1
-Erange range_drive 0 supply 0 {full_range}
-Rrange range_drive RANGE 1k
-Xdut VDD 0 RANGE VREF lepcurve
-Cload VREF 0 10p
-
-.control
-* The op comes from a 100 us transient with the supplies ramped over 10 us,
-* because a plain op at 1.7 V fails on the extracted core or finds a state
-* that no ramp reaches.
-optran 0 0 0 100n 100u 10u
-op
-let idd_ua = -i(Vsupply)*1e6
-if idd_ua > 1
-  ac dec 10 10 10meg
-  meas ac gain_10k find vdb(VREF) at=10k
-  let psrr_10k_db = -gain_10k
-  let psrr_db = -vdb(VREF)
-  let psrr_worst_db = vecmin(psrr_db)
-  echo "psrr_10k_db = $&psrr_10k_db"
-  echo "psrr_worst_db = $&psrr_worst_db"
-
-  * the curve, into the run folder for the datasheet
-  set wr_singlescale
-  set wr_vecnames
-  wrdata psrr_curve.data psrr_db
-else
-  echo "core carries no current: idd $&idd_ua uA"
-end
-.endc
-.end
