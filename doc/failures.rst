@@ -195,3 +195,28 @@ these did not add up: their root sum of squares was 16 mV against an
 onoise_total of 0.167 mV. The per-device spectra of the noise1 plot add up to
 onoise_spectrum exactly at every frequency, so benches/noise.py integrates
 those over the band instead, and stops if they ever fail to add up.
+
+A start-up wait that never ended
+--------------------------------
+The first model bench at tt hung in vvp for ten minutes. The model's start-up
+timer waits again while the rise time plus the fitted delay lies ahead, and the
+fitted delay (some 20 us with nine decimals) left a remainder below the 1 ps
+time precision, which rounds to a zero delay, so the loop never advanced. The
+timer now stops waiting when less than 1 ps remains.
+
+Delayed nonblocking assignments in Verilator
+--------------------------------------------
+The first start-up timer scheduled a token with `token <= #(delay) rises + 1`
+at every supply rise and took the model as started when the last token
+arrived. Icarus ran it as the standard says, but Verilator 5.046 gave the wrong
+token after a supply dip, so VREF came up one delay early. The timer is now one
+process that waits on the supply's rising edge and then waits out the latest
+rise time, and both simulators agree on the dip cases of the testbench.
+
+Unknown RANGE in Verilator
+--------------------------
+Verilator is two-state. After the testbench drove RANGE to x at power-up,
+later writes of 0 from a task never reached the model in Verilator 5.046, so
+the half-range checks read the full range. The power-up with RANGE unknown and
+the floating RANGE cases now run in Icarus only, and the testbench prints that
+they are left out of the Verilator run.
