@@ -9,7 +9,7 @@ CELLS := ptat ctat outleg startup mux buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/lepcurve.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function vref tc line psrr idd startup stability
+BENCHES := function vref tc line psrr idd startup stability loadstep
 CORNERS := tt ss_cold ff_hot
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3

@@ -39,7 +39,7 @@ for k, (symbol, net) in enumerate([("iopin", "VDD"), ("iopin", "VSS"), ("ipin", 
                                   ("opin", "VREF"), ("ipin", "pbias_c")]):
     lines.append(f"C {{{symbol}.sym}} -400 {-400 + 30 * k} 0 0 {{name=p{k + 1} lab={net}}}")
 
-column = [0, 900, 1800, 2700, 3600, 4500]
+column = [0, 900, 1800, 2700, 3600, 4500, 5400]
 
 # bias
 mos("pmos", column[0], 0, "MC", "nbias", "pbias_c", "VDD", "VDD", "4u", "4u",
@@ -47,7 +47,7 @@ mos("pmos", column[0], 0, "MC", "nbias", "pbias_c", "VDD", "VDD", "4u", "4u",
 mos("nmos", column[0], 300, "MB", "nbias", "nbias", "VSS", "VSS", "2u", "4u",
     "bias diode, long L so that MN follows it closely")
 mos("pmos", column[1], 0, "MP", "pbias", "pbias", "VDD", "VDD", "4u", "2u",
-    "PMOS mirror unit at the copied current\nfor the tail and M7")
+    "PMOS mirror unit at the copied current\nfor the tail and ML")
 mos("nmos", column[1], 300, "MN", "pbias", "nbias", "VSS", "VSS", "2u", "4u",
     "same as MB, the copied current into MP")
 
@@ -64,21 +64,35 @@ mos("nmos", column[3], 600, "M3", "mirror", "mirror", "VSS", "VSS", "24u", "1.5u
     "mirror diode, 36 um2 for matching\nstill in weak inversion for gain")
 
 # output stage
-mos("pmos", column[4], 0, "M7[17:0]", "VREF", "pbias", "VDD", "VDD", "4u", "2u",
-    "eighteen MP units for M6 (9 uA at 0.5 uA a unit)")
+mos("pmos", column[4], -300, "ML[23:0]", "top", "pbias", "VDD", "VDD", "16u", "2u",
+    "current limit of M7, 96 MP units (43 uA at tt, 31 uA at ss, -40 C)\n"
+    "It is off while pbias carries no current in a supply ramp,\nwhen pgate still lags VDD. 12 mV across it at rest (tt)")
+mos("pmos", column[4], 0, "M7[17:0]", "VREF", "pgate", "top", "VDD", "4u", "2u",
+    "eighteen MP units, 8.9 uA at rest (tt), 6.6 uA at ss, -40 C\n"
+    "class AB, driven from stage1 through CLS, sources the 10 uA load step")
 mos("nmos", column[4], 600, "M6[17:0]", "VREF", "stage1", "VSS", "VSS", "24u", "1.5u",
     "eighteen M3 units, so gm6/CL at 20 pF stays above\ntwice the unity-gain frequency at every corner")
 
+# class-AB drive of M7
+mos("pmos", column[6], 0, "M8", "pgate", "pgate", "VDD", "VDD", "4u", "50u",
+    "sets M7's rest current, 1/25 of an MP unit against M7's 18 (430 to 1)\n"
+    "At 21 nA it is about 1.6 MOhm, so pgate keeps most of a step\nfor the 2 us of a conversion. "
+    "As a diode it pulls pgate up with VDD in a ramp")
+mos("nmos", column[6], 600, "M9", "pgate", "nbias", "VSS", "VSS", "1u", "40u",
+    "21 nA sink for M8 (tt), 1/20 of MB")
+twopin("sg13g2_pr/cap_cmim.sym", column[6], 300, "name=CLS model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X",
+       "stage1", "pgate", "2.05 pF level shift from stage1 to pgate\n0.69 of a stage1 step reaches pgate (tt)")
+
 # compensation and input filter
 twopin("sg13g2_pr/rhigh.sym", column[5], 0, "name=RZ w=0.5e-6 l=11e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1",
-       "stage1", "zero", "about 36 kOhm, left-half-plane zero near twice the\nunity-gain frequency, 56 deg at ff, 125 C, 20 pF")
+       "stage1", "zero", "about 36 kOhm, left-half-plane zero near twice the\nunity-gain frequency, 61 deg at ff, 125 C, 20 pF")
 twopin("sg13g2_pr/cap_cmim.sym", column[5], 300, "name=CC model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X",
        "zero", "VREF", "2.05 pF, unity-gain frequency 0.57 to 0.87 MHz\nfor 36 dB of loop gain at 10 kHz at ss, -40 C")
 twopin("sg13g2_pr/cap_cmim.sym", column[5], 600, "name=CF model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X",
        "vin", "VSS", "1 pF, holds vin still above a few 100 kHz\nThe tap and mux leave vin at several 100 kOhm, and the tail couples\ninto it through M1 (8 deg of margin lost at 400 kOhm without CF).")
 
 # wire loads
-for k, net in enumerate(["nbias", "pbias", "tail", "stage1", "mirror", "zero"]):
-    twopin("capa.sym", column[k], 900, f"name=Cw{k + 1} m=1 value=5f", net, "VSS", "wire-load estimate")
+for k, net in enumerate(["nbias", "pbias", "tail", "stage1", "mirror", "zero", "pgate", "top"]):
+    twopin("capa.sym", 900 * k, 1500, f"name=Cw{k + 1} m=1 value=5f", net, "VSS", "wire-load estimate")
 
 open(sys.argv[1], "w").write("\n".join(lines) + "\n")

@@ -264,11 +264,31 @@ another command. doc/crossings.rst has the crossing runs in full.
        the plan aimed at, and the output 35.5 dB against the 30 dB row.
    * - C9
      - The buffer sources only its class-A pull-up: a 10 uA, 2 us load
-       pulls VREF to -0.22 V at ss_cold.
+       pulls VREF to -0.22 V at ss_cold. The loadstep bench run on the
+       first cut's buffer (a scratch deck, not kept) read -0.455 V and a
+       recovery of 6.45 us in the 0.3 V range, -0.171 V and 8.84 us in
+       the 0.6 V range (ss_cold).
      - medium
-     - Not in this change. It goes with the model and the datasheet, which
-       state the ADC's reference current.
-     - None yet.
+     - M7's gates (pgate) are driven from stage1 through CLS (2.05 pF), so
+       M6 and M7 move together (class AB). M8, a 4u/50u PMOS diode at
+       21 nA, sets M7's rest current (8.9 uA at tt) and lets pgate follow
+       VDD up in a ramp. ML, 96 mirror units from pbias, caps M7 at about
+       43 uA (tt) and holds it off until the core runs. More standing
+       current was not taken, because a class-A M7 that sources 12 uA at
+       ss_cold would take the supply current at 125 C (tt) to about
+       25.7 uA. The first two class-AB drives failed at start-up
+       (failures.rst).
+     - Rows ``load_recovery`` (5 us), ``load_droop`` (150 mV) and
+       ``load_vref_min`` (VSS), bench ``loadstep``: 10 uA out of VREF for
+       2 us, then 10 uA into it 100 us later, 20 ns edges, 10 pF. At every
+       corner and both ranges the worst figures are 3.87 us, 83.7 mV and
+       0.191 V, all at ff_rwcs_lv in the 0.3 V range. During the 2 us step
+       VREF sits 1.6 to 1.8 mV below its settled value (tt), outside the
+       0.1% band, so a leading edge counts until the trailing edge has
+       recovered. Phase margin at 20 pF (ff_hot) 61.3 deg, supply current
+       14.45 uA and 17.19 uA at 125 C (tt). All from ``signoff sim
+       signoff/lepcurve.toml BENCH --corner CORNER --at full_range=R``, one
+       corner at a time, on the extracted core with the schematic buffer.
 
 The vref row's 40 seeds were also run once at the fifth corner, outside CI:
 ``signoff sim signoff/lepcurve.toml vref --corner ff_rwcs_lv --samples 40``
@@ -291,6 +311,9 @@ have not had a review of their own.
   capacitor on vin.
 - The core currents are lower than planned: Iptat 0.21 uA and Ictat
   0.87 uA at tt, for 13.6 uA in total with the buffer.
+- After the review of the first cut, the buffer's output stage became class
+  AB (C9): stage1 drives M7 through CLS, M8 sets M7's rest current and ML
+  limits it. This change has not had a review of its own.
 - After the review of the first cut: the start-up pull-up is a stack of four
   long devices and the injectors are 0.5u/20u (C1, C4), every PMOS unit of
   the core's two mirrors is 8u/8u (C2), the mux's MN2 is 0.6 um long (C8),

@@ -86,6 +86,9 @@ Bench faults
   ramp transient at 125 C.
 - ptat.sp and headroom.sp used {full_range}, which is only defined where a row
   sets it. Those benches tie RANGE high.
+- In an ngspice control section, ``<`` and ``>`` inside a ``let`` are taken as
+  redirections, and the loadstep bench's first masks came out empty. Its
+  comparisons use ``lt``, ``gt`` and ``ge``.
 
 Start-up relaxation at ss, -40 C, 3.6 V
 ---------------------------------------
@@ -174,3 +177,41 @@ d1 fell to 0.10 to 0.20 V and Mc1 stayed saturated, but V(R1) then moved 0.79%
 (tt) and 1.2% (ss_cold) from 1.7 to 3.6 V, over the 0.5% of the line_vr1 row.
 At 1.5u/8u it still moved 0.59% at ss_cold. Mb4 stays at 1u/8u, and Mc1's triode
 at the hot end is harmless because its drain is ngate, which VDD does not move.
+
+Class-AB drive of M7 through a resistor
+---------------------------------------
+The first class-AB output stage coupled stage1 to M7's gates (pgate) through
+CLS and held pgate's DC at pbias through a 5.4 MOhm rhigh (18 bends of 100 um).
+The load steps passed, but the start-up did not. CLS starts uncharged and the
+resistor charges it with about 14 us (tt) to 20 us (ss, -40 C), so pgate lags
+pbias by the whole supply in the ramp. At ss_cold_hv in the 0.3 V range pgate
+was still 0.6 V below pbias at 30 us, the supply current was 258 uA at 30 us
+and 18 uA at 100 us, and VREF still moved by 100 uV between 150 and 200 us, so
+the loadstep bench gave no figure. These figures, and those of the next two
+entries, are from ``signoff sim`` on the extracted core with the schematic
+buffer, here with a scratch copy of the bench that also saved the buffer's
+inner nodes (not kept).
+We replaced the resistor with M8, a long PMOS diode at about 21 nA. It pulls
+pgate up with the supply and is still a high resistance (about 1.6 MOhm) for a
+step on pgate.
+
+M7 mirrored the ramp current
+----------------------------
+With M8 in place, the supply current still peaked at 348 uA at the end of the
+ramp at ss_cold_hv (0.3 V range) and at 290 uA at tt. In the ramp, CLS's
+charging current (about 0.9 uA at 3.6 V over 10 us) flows through M8, and M7
+mirrors M8 430 to 1.
+ML, a current limit from pbias, now sits between VDD and M7. It carries no
+current until the core runs, and the peak fell to 42.9 uA at ss_cold_hv and
+33.9 uA at tt, against 46.5 uA and 39.3 uA on the first cut's buffer (scratch
+runs of the same ramp). ML also degenerates M7. With 48 mirror units it took
+the droop at ss_cold in the 0.6 V range to 91 mV, so it now has 96 units and
+the droop is 69.4 mV.
+
+Load steps on a creeping VREF
+-----------------------------
+The loadstep bench first stepped the load at 200 and 300 us. At ss_cold in the
+0.3 V range VREF still moved by 90 uV between 150 and 200 us, more than a
+quarter of the 0.1% band, because pgate settles slowly through M9 after the
+core starts. The bench refuses to measure on a VREF that moves, so it gave no
+figure. The steps are now at 300 and 400 us.

@@ -192,3 +192,62 @@ def test_ctat_loop_known_loop(tmp_path):
 def test_ctat_loop_positive_feedback_gives_no_margin(tmp_path):
     figures, _ = run_bench(tmp_path, "ctat_loop", "standin_ctat_loop.sp", sign=-1)
     assert "pm_deg" not in figures
+
+
+# loadstep
+
+STEP = dict(rout=1, drift=0, kick1=0, kick2=0, kick3=0, kick4=0,
+            tau1="0.1u", tau2="0.1u", tau3="0.1u", tau4="0.1u")
+
+
+def loadstep(tmp_path, **params):
+    return run_bench(tmp_path, "loadstep", "standin_loadstep.sp", **dict(STEP, **params))
+
+
+def back_in_band_us(kick, tau, level=0.6):
+    return tau * math.log(kick / (1e-3 * level))
+
+
+# Behind 10 kOhm the 10 pF load settles with 0.1 us, and VREF stays out of the
+# band for the whole pulse, so each leading edge counts until after the trailing one.
+def test_loadstep_resistive_output(tmp_path):
+    figures, _ = loadstep(tmp_path, rout="10k")
+    assert figures["droop_mv"] == pytest.approx(100, abs=0.5)
+    assert figures["rise_mv"] == pytest.approx(100, abs=0.5)
+    assert figures["vref_min_v"] == pytest.approx(0.5, abs=0.5e-3)
+    assert figures["recover_source_off_us"] == pytest.approx(back_in_band_us(0.1, 0.1), abs=0.03)
+    assert figures["recover_source_on_us"] == pytest.approx(2 + back_in_band_us(0.1, 0.1), abs=0.03)
+    assert figures["recover_us"] == pytest.approx(2 + back_in_band_us(0.1, 0.1), abs=0.03)
+
+
+def test_loadstep_droop_and_rise_kept_apart(tmp_path):
+    figures, _ = loadstep(tmp_path, kick1=0.05, kick3=0.02, tau1="1u", tau3="1u")
+    assert figures["droop_mv"] == pytest.approx(50, abs=0.5)
+    assert figures["rise_mv"] == pytest.approx(20, abs=0.5)
+    assert figures["vref_min_v"] == pytest.approx(0.55, abs=0.5e-3)
+
+
+@pytest.mark.parametrize("slow", ["tau2", "tau4"])
+def test_loadstep_takes_the_slowest_edge(tmp_path, slow):
+    figures, _ = loadstep(tmp_path, kick1=0.05, kick2=0.05, kick3=0.05, kick4=0.05, **{slow: "0.5u"})
+    assert figures["recover_us"] == pytest.approx(back_in_band_us(0.05, 0.5), abs=0.03)
+    fast = {"tau2": "recover_sink_off_us", "tau4": "recover_source_off_us"}[slow]
+    assert figures[fast] == pytest.approx(back_in_band_us(0.05, 0.1), abs=0.03)
+
+
+def test_loadstep_dead_core_gives_no_figure(tmp_path):
+    figures, log = loadstep(tmp_path, rout="10k", on=1e-6)
+    assert "recover_us" not in figures and "droop_mv" not in figures
+    assert "core carries no current" in log
+
+
+# 4 V/s moves VREF by 0.2 mV between 250 and 300 us, more than a quarter of the band
+def test_loadstep_drifting_vref_gives_no_figure(tmp_path):
+    figures, log = loadstep(tmp_path, rout="10k", drift=4)
+    assert "recover_us" not in figures and "droop_mv" not in figures
+    assert "no settled VREF" in log
+
+
+def test_loadstep_garbled_standin_fails(tmp_path):
+    figures, _ = run_bench(tmp_path, "loadstep", "sizing_garbled.toml")
+    assert not figures

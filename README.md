@@ -10,7 +10,8 @@ A weak-inversion PTAT pair sets Iptat = vT ln 8 / R1. A diode NMOS (M0) fed by
 half of Iptat gives a gate voltage VG, which a replica loop copies across R2 as
 Ictat. Both currents are mirrored into the 30-segment resistor R3, and M7 leaks
 a current off its top that grows at the hot end. A transmission-gate mux picks
-the half or full tap of R3, and a two-stage Miller buffer drives it onto VREF.
+the half or full tap of R3, and a two-stage Miller buffer with a class-AB output
+stage drives it onto VREF.
 
 ```
  VDD ─┬──────────────┬────────────────┬──────────────────┬──────────────┐
