@@ -65,17 +65,17 @@ mos("nmos", column[3], 600, "M3", "mirror", "mirror", "VSS", "VSS", "24u", "1.5u
 
 # output stage
 mos("pmos", column[4], -300, "ML[23:0]", "top", "pbias", "VDD", "VDD", "16u", "2u",
-    "current limit of M7, 96 MP units (43 uA at tt, 31 uA at ss, -40 C)\n"
+    "current limit of M5, 96 MP units (43 uA at tt, 31 uA at ss, -40 C)\n"
     "It is off while pbias carries no current in a supply ramp,\nwhen pgate still lags VDD. 12 mV across it at rest (tt)")
-mos("pmos", column[4], 0, "M7[17:0]", "VREF", "pgate", "top", "VDD", "4u", "2u",
+mos("pmos", column[4], 0, "M5[17:0]", "VREF", "pgate", "top", "VDD", "4u", "2u",
     "eighteen MP units, 8.9 uA at rest (tt), 6.6 uA at ss, -40 C\n"
     "class AB, driven from stage1 through CLS, sources the 10 uA load step")
 mos("nmos", column[4], 600, "M6[17:0]", "VREF", "stage1", "VSS", "VSS", "24u", "1.5u",
     "eighteen M3 units, so gm6/CL at 20 pF stays above\ntwice the unity-gain frequency at every corner")
 
-# class-AB drive of M7
+# class-AB drive of M5
 mos("pmos", column[6], 0, "M8", "pgate", "pgate", "VDD", "VDD", "4u", "50u",
-    "sets M7's rest current, 1/25 of an MP unit against M7's 18 (430 to 1)\n"
+    "sets M5's rest current, 1/25 of an MP unit against M5's 18 (430 to 1)\n"
     "At 21 nA it is about 1.6 MOhm, so pgate keeps most of a step\nfor the 2 us of a conversion. "
     "As a diode it pulls pgate up with VDD in a ramp")
 mos("nmos", column[6], 600, "M9", "pgate", "nbias", "VSS", "VSS", "1u", "40u",

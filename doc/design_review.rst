@@ -269,12 +269,12 @@ another command. doc/crossings.rst has the crossing runs in full.
        recovery of 6.45 us in the 0.3 V range, -0.171 V and 8.84 us in
        the 0.6 V range (ss_cold).
      - medium
-     - M7's gates (pgate) are driven from stage1 through CLS (2.05 pF), so
-       M6 and M7 move together (class AB). M8, a 4u/50u PMOS diode at
-       21 nA, sets M7's rest current (8.9 uA at tt) and lets pgate follow
-       VDD up in a ramp. ML, 96 mirror units from pbias, caps M7 at about
+     - M5's gates (pgate) are driven from stage1 through CLS (2.05 pF), so
+       M6 and M5 move together (class AB). M8, a 4u/50u PMOS diode at
+       21 nA, sets M5's rest current (8.9 uA at tt) and lets pgate follow
+       VDD up in a ramp. ML, 96 mirror units from pbias, caps M5 at about
        43 uA (tt) and holds it off until the core runs. More standing
-       current was not taken, because a class-A M7 that sources 12 uA at
+       current was not taken, because a class-A M5 that sources 12 uA at
        ss_cold would take the supply current at 125 C (tt) to about
        25.7 uA. The first two class-AB drives failed at start-up
        (failures.rst).
@@ -312,7 +312,7 @@ have not had a review of their own.
 - The core currents are lower than planned: Iptat 0.21 uA and Ictat
   0.87 uA at tt, for 13.6 uA in total with the buffer.
 - After the review of the first cut, the buffer's output stage became class
-  AB (C9): stage1 drives M7 through CLS, M8 sets M7's rest current and ML
+  AB (C9): stage1 drives M5 through CLS, M8 sets M5's rest current and ML
   limits it. This change has not had a review of its own.
 - After the review of the first cut: the start-up pull-up is a stack of four
   long devices and the injectors are 0.5u/20u (C1, C4), every PMOS unit of

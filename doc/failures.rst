@@ -224,9 +224,9 @@ the half-range checks read the full range. The power-up with RANGE unknown and
 the floating RANGE cases now run in Icarus only, and the testbench prints that
 they are left out of the Verilator run.
 
-Class-AB drive of M7 through a resistor
+Class-AB drive of M5 through a resistor
 ---------------------------------------
-The first class-AB output stage coupled stage1 to M7's gates (pgate) through
+The first class-AB output stage coupled stage1 to M5's gates (pgate) through
 CLS and held pgate's DC at pbias through a 5.4 MOhm rhigh (18 bends of 100 um).
 The load steps passed, but the start-up did not. CLS starts uncharged and the
 resistor charges it with about 14 us (tt) to 20 us (ss, -40 C), so pgate lags
@@ -241,16 +241,16 @@ We replaced the resistor with M8, a long PMOS diode at about 21 nA. It pulls
 pgate up with the supply and is still a high resistance (about 1.6 MOhm) for a
 step on pgate.
 
-M7 mirrored the ramp current
+M5 mirrored the ramp current
 ----------------------------
 With M8 in place, the supply current still peaked at 348 uA at the end of the
 ramp at ss_cold_hv (0.3 V range) and at 290 uA at tt. In the ramp, CLS's
-charging current (about 0.9 uA at 3.6 V over 10 us) flows through M8, and M7
+charging current (about 0.9 uA at 3.6 V over 10 us) flows through M8, and M5
 mirrors M8 430 to 1.
-ML, a current limit from pbias, now sits between VDD and M7. It carries no
+ML, a current limit from pbias, now sits between VDD and M5. It carries no
 current until the core runs, and the peak fell to 42.9 uA at ss_cold_hv and
 33.9 uA at tt, against 46.5 uA and 39.3 uA on the first cut's buffer (scratch
-runs of the same ramp). ML also degenerates M7. With 48 mirror units it took
+runs of the same ramp). ML also degenerates M5. With 48 mirror units it took
 the droop at ss_cold in the 0.6 V range to 91 mV, so it now has 96 units and
 the droop is 69.4 mV.
 
