@@ -198,9 +198,6 @@ datasheet-draft: $(SHEET_VALUES)
 $(SHEET_VALUES):
 	@echo "$@ is missing: a whole signoff run $(CONFIG) writes it (make signoff)"; exit 1
 
-benches/%.sp:
-	@echo "$@ is missing, and make $(MAKECMDGOALS) runs it"; exit 1
-
 # One bench at tt per folder, both ranges one after the other. The command
 # file is written last, so a folder without it holds no finished run.
 .SECONDEXPANSION:

@@ -111,6 +111,11 @@ if valid
   echo "droop_mv = $&droop_mv"
   echo "rise_mv = $&rise_mv"
   echo "vref_min_v = $&vref_min_v"
+
+  * the curve, into the run folder for the datasheet
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loadstep.data v(VREF)
 end
 .endc
 .end

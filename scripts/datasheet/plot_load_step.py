@@ -3,7 +3,7 @@
     plot_load_step.py LOADSTEP_RUNS DATA_FILE OUT.png [START_US]
 
 DATA_FILE is the name that the bench gives wrdata, with columns time and v(VREF).
-Changes are taken from VREF at START_US (default 150), after the start-up.
+Changes are taken from VREF at START_US (default 290), just before the source step.
 """
 
 import sys
@@ -13,7 +13,7 @@ import plotting
 from wrdata import DataError, range_runs, read_wrdata
 
 
-def main(folder, name, target, start_us="150"):
+def main(folder, name, target, start_us="290"):
     runs = range_runs(folder, name)
     start = float(start_us) * 1e-6
     traces = {}
