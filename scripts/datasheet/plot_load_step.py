@@ -6,7 +6,6 @@ DATA_FILE is the name that the bench gives wrdata, with columns time and v(VREF)
 Changes are taken from VREF at START_US (default 290), just before the source step.
 """
 
-import sys
 from pathlib import Path
 
 import plotting
@@ -45,9 +44,4 @@ def main(folder, name, target, start_us="290"):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (4, 5):
-        sys.exit(__doc__.strip())
-    try:
-        main(*sys.argv[1:])
-    except DataError as error:
-        sys.exit(f"plot_load_step: {error}")
+    plotting.run(main, __doc__, (3, 4), DataError)

@@ -3,7 +3,6 @@
     plot_phase_margin.py STABILITY_RUNS OUT.png
 """
 
-import sys
 from pathlib import Path
 
 import plotting
@@ -37,9 +36,4 @@ def main(folder, target):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit(__doc__.strip())
-    try:
-        main(*sys.argv[1:])
-    except ValuesError as error:
-        sys.exit(f"plot_phase_margin: {error}")
+    plotting.run(main, __doc__, (2,), ValuesError)

@@ -3,8 +3,6 @@
     plot_supply.py LINE_RUNS OUT.png
 """
 
-import sys
-
 import plotting
 from wrdata import DataError, range_runs, read_wrdata
 
@@ -28,9 +26,4 @@ def main(folder, target):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit(__doc__.strip())
-    try:
-        main(*sys.argv[1:])
-    except DataError as error:
-        sys.exit(f"plot_supply: {error}")
+    plotting.run(main, __doc__, (2,), DataError)

@@ -3,8 +3,6 @@
     plot_temperature.py TC_RUNS WITHOUT_M7_RUNS OUT.png
 """
 
-import sys
-
 import plotting
 from wrdata import DataError, range_runs, read_wrdata
 
@@ -32,9 +30,4 @@ def main(with_m7, without_m7, target):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit(__doc__.strip())
-    try:
-        main(*sys.argv[1:])
-    except DataError as error:
-        sys.exit(f"plot_temperature: {error}")
+    plotting.run(main, __doc__, (3,), DataError)

@@ -76,7 +76,7 @@ unknown (Icarus only, since Verilator is two-state).
 
 Every figure below is from `signoff run signoff/lepcurve.toml`, with the core
 drawn and simulated on its C-only extraction and the mux and buffer on their
-schematics. No figure is from a model. The corners are tt (3.3 V, 27 C),
+schematics. Only the last line compares the model. The corners are tt (3.3 V, 27 C),
 ss_cold (ss, 1.7 V, -40 C), ff_hot (ff, 3.6 V, 125 C), and two crossings kept
 as corners: ss_cold_hv (ss, 3.6 V, -40 C) and ff_rwcs_lv (ff devices with
 high-ohmic rhigh, 1.7 V, 27 C). The worst value over the corners and both
@@ -84,22 +84,26 @@ ranges is given.
 
 | figure | limit | result | where |
 |---|---|---|---|
-| VREF error, whole circuit from a ramp | +-10% | -0.49% at tt, -8.38% to +3.63% over the corners | function |
-| VREF at 27 C, every corner, 1.7 and 3.6 V | +-10% | -8.38% (ff_rwcs_lv, 1.7 V) to +3.44% | vref |
-| box TC at tt, 3.3 V | 80 ppm/C | 15.4 ppm/C (stretch goal 30 met) | tc |
-| box TC, every corner and supply | 150 ppm/C | 114 ppm/C (ff_hot, 3.6 V) | tc |
+| VREF error, whole circuit from a ramp | +-10% | -0.49% at tt, -8.37% to +3.64% over the corners | function |
+| VREF at 27 C, every corner, 1.7 and 3.6 V | +-10% | -8.37% (ff_rwcs_lv, 1.7 V) to +3.44% | vref |
+| box TC at tt, 3.3 V | 80 ppm/C | 15.7 ppm/C (stretch goal 30 met) | tc |
+| box TC, every corner and supply | 150 ppm/C | 115 ppm/C (ff_hot, 3.6 V) | tc |
 | VREF mismatch at tt, 40 fixed seeds | sigma 3% | 1.35% (0.3 V), 1.19% (0.6 V) | vref |
-| line regulation, 1.7 to 3.6 V | 2 %/V | 0.103 %/V | line |
-| PSRR at 10 kHz | 30 dB | 35.5 dB (ss_cold, 0.6 V) | psrr |
-| supply current at tt, 3.3 V | 25 uA | 13.6 uA (16.0 uA at 125 C) | idd |
-| settling to 1% after a 10 us ramp | 100 us | 53.6 us (ss_cold, 0.6 V) | startup |
-| buffer phase margin, 2 to 20 pF | 45 deg | 56.2 deg (ff_hot, 20 pF) | stability |
+| line regulation, 1.7 to 3.6 V | 2 %/V | 0.102 %/V | line |
+| PSRR at 10 kHz | 30 dB | 35.3 dB (ss_cold, 0.6 V) | psrr |
+| supply current at tt, 3.3 V | 25 uA | 14.5 uA (17.2 uA at 125 C) | idd |
+| settling to 1% after a 10 us ramp | 100 us | 62.7 us (ss_cold, 0.3 V) | startup |
+| buffer phase margin, 2 to 20 pF | 45 deg | 60.3 deg (ff_hot, 20 pF) | stability |
+| load step, 10 uA for 2 us, back within 0.1% | 5 us (own row) | 3.87 us (ff_rwcs_lv) | loadstep |
+| load step droop | 150 mV (own row) | 83.7 mV (ff_rwcs_lv, 0.3 V), VREF never below 0.19 V | loadstep |
 | CTAT copy loop phase margin (schematic) | 45 deg | 52.8 deg (ff_rwcs_lv) | ctat_loop |
-| model against transistors | 1.5 mV | not built | |
+| model against the whole circuit, -40 to 125 C | 1.5 mV | 0.064 mV (ff_hot) | model |
 
-`make typ` prints 0.29853 V and 0.59704 V at 13.6 uA (tt). The corners of the
-specification's ranges that are not corners of the run were each run once
-with every block's shortest bench, and every figure met its limit there
+The run took 16 min 42 s on 8 cores and ends in SIGNOFF PASS, with both
+planted faults caught. `make typ` prints 0.29855 V and 0.59707 V at 14.5 uA
+(tt). The corners of the specification's ranges that are not corners of the
+run were each run once with every block's shortest bench, with the class-A
+buffer of the first cut, and every figure met its limit there
 (doc/crossings.rst). The design review's runs and the project's own rows are
 in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
 
@@ -110,20 +114,24 @@ benches/noise.sp runs a .noise analysis of the whole circuit at VREF, with a
 that it writes. The 0.1 to 10 Hz peak to peak is taken as 6.6 times the rms of
 that band. benches/psrr.sp sweeps the supply from 10 Hz to 10 MHz and gives the
 rejection at 10 kHz and the smallest rejection over the sweep. These figures
-have no limit. They are recorded as goals for the datasheet and will move when
-the buffer changes. The table below comes from
-`signoff sim signoff/lepcurve.toml noise --corner CORNER --at full_range=R`
-(and the same for psrr), with the core extracted (C only) and the mux and
-buffer on their schematics.
+have no limit. They are recorded as goals for the datasheet. The table below
+comes from `signoff run signoff/lepcurve.toml` (benches noise and psrr), with
+the core extracted (C only) and the mux and the class-AB buffer on their
+schematics.
 
 | figure | tt, 0.3 V | tt, 0.6 V | ss_cold, 0.3 V | ss_cold, 0.6 V |
 |---|---|---|---|---|
-| noise density at 1 kHz (nV/sqrt(Hz)) | 404 | 731 | 426 | 791 |
+| noise density at 1 kHz (nV/sqrt(Hz)) | 404 | 731 | 425 | 790 |
 | noise from 0.1 to 10 Hz, peak to peak (uV) | 177 | 323 | 186 | 348 |
-| noise from 10 Hz to 100 kHz, rms (uV) | 89.8 | 167 | 97.9 | 180 |
-| rhigh share of the 10 Hz to 100 kHz noise power | 22.1% | 20.9% | 19.6% | 17.8% |
-| PSRR at 10 kHz (dB) | 44.5 | 38.5 | 41.5 | 35.5 |
-| smallest PSRR from 10 Hz to 10 MHz (dB) | 24.4 at 178 kHz | 19.7 at 158 kHz | 25.1 at 126 kHz | 20.6 at 100 kHz |
+| noise from 10 Hz to 100 kHz, rms (uV) | 90.0 | 167 | 98.1 | 180 |
+| rhigh share of the 10 Hz to 100 kHz noise power | 22.0% | 20.8% | 19.6% | 17.8% |
+| PSRR at 10 kHz (dB) | 45.7 | 42.2 | 40.1 | 35.3 |
+| smallest PSRR from 10 Hz to 10 MHz (dB) | 17.7 at 2.0 MHz | 17.8 at 2.2 MHz | 14.2 at 1.4 MHz | 14.2 at 1.4 MHz |
+
+The smallest rejection lies above the buffer's unity-gain frequency, where the
+loop gain has fallen below one. Before the buffer became class AB it was
+19.7 dB at 158 kHz (tt, 0.6 V range), so the new output stage moved it up in
+frequency and down by about 2 dB.
 
 In every one of these runs the largest contributor is M4 of the PTAT cell, the
 PMOS on the pbias side of the PTAT mirror (x75 in the extraction), with 18 to
@@ -174,14 +182,24 @@ the planted layout fault tests/faults/ptat_unit_as_m1.patch, which LVS
 catches. It ends in SIGNOFF PASS.
 
 `signoff run signoff/lepcurve.toml` judges the whole circuit on the extracted
-core. It ends in SIGNOFF OPEN, which means that everything that failed stands
-in signoff/pending: the real-number model and its agreement row, the datasheet
-and one of the two planted circuit faults are not built yet. The planted fault
-tests/faults/mux_gates_swapped.patch swaps range_p and range_n on the gates of
-the mux's transmission gates, so RANGE selects the other tap, and the row
-function_typ catches it (VREF error -50.2% in the 0.6 V range and +99.0% in
-the 0.3 V range at tt, from `signoff sim signoff/lepcurve.toml function
---corner tt` on a patched copy).
+core, and the model against it. Two planted circuit faults go with it, each a
+patch in tests/faults/ that the run applies to a copy before it rebuilds the
+netlists and runs function_typ again:
+
+| fault | slip | VREF error at tt (0.3 V, 0.6 V range) |
+|---|---|---|
+| mux_gates_swapped | range_p and range_n swapped on the gates of the mux's transmission gates, so RANGE selects the other tap | +99.0%, -50.2% |
+| buffer_pair_one_unit | the vfb side of the buffer's input pair typed out as one 20u/1u device instead of six | -25.8%, -13.1% |
+
+The second fault lies in the buffer, a block that the model bench fits, so
+the model follows it: its buffer offset at 27 C moves from +0.028 mV to
+-75.9 mV in the 0.3 V range, and its VREF from 0.2985 V to 0.2226 V, while the
+model error stays at 0.042 mV (`signoff sim signoff/lepcurve.toml model
+--corner tt` on a patched copy). Two other slips were tried, with the class-A
+buffer of the first cut, and no row catches them. M7 drawn ten times wider (5u) moves the box TC at tt from 15.4 to
+74.7 ppm/C, under the 80 ppm/C of tc_typ, and improves ff_hot (56.6 ppm/C),
+while the model's M7 term at 125 C grows from 0.91 to 8.26 mV. The start-up's
+release device at 1.6u instead of 16u leaves VREF at tt unchanged.
 
 ## Use
 
