@@ -26,18 +26,18 @@ def main(folder, name, target, start_us="290"):
         before = shown[0][1]
         traces[full_range] = [(time * 1e6, (vref - before) * 1e3) for time, vref in shown]
 
-    # Each step lasts 2 us in a run of hundreds, so each panel is centred on
-    # the lowest or the highest point of the 0.6 V range.
+    # benches/loadstep.sp sources 10 uA from 300 us and sinks it from 400 us
     fig, axes = plotting.figure(rows=2, height=4.2, sharex=False)
-    for axis, (title, pick) in zip(axes, (("droop", min), ("rise", max))):
-        centre = pick(traces[1], key=lambda point: point[1])[0]
+    for axis, (title, step) in zip(axes, (("10 uA sourced for 2 us", 300.0), ("10 uA sunk for 2 us", 400.0))):
         for full_range, trace in traces.items():
-            window = [(time, change) for time, change in trace if centre - 5 <= time <= centre + 15]
+            window = [(time, change) for time, change in trace if step - 2 <= time <= step + 10]
+            if len(window) < 2:
+                raise DataError(f"no data around the step at {step:g} us")
             axis.plot([time for time, _ in window], [change for _, change in window],
                       color=plotting.COLOURS[full_range], label=plotting.RANGES[full_range])
         axis.set_title(title)
         axis.set_ylabel("VREF change (mV)")
-        axis.set_xlim(centre - 5, centre + 15)
+        axis.set_xlim(step - 2, step + 10)
     axes[0].legend()
     axes[-1].set_xlabel("time (us)")
     plotting.save(fig, target, [Path(folder) / "spec" / "*" / "*" / name])
