@@ -41,8 +41,8 @@ if valid
   let low = 1e3
   let high = -1e3
   let lowest = 1e3
-  meas tran low min v(VREF) from=300u to=400u
-  meas tran high max v(VREF) from=400u to=500u
+  meas tran low min v(VREF) from=300u to=500u
+  meas tran high max v(VREF) from=300u to=500u
   meas tran lowest min v(VREF) from=300u to=500u
   let valid = (low lt 999) and (high gt -999) and (lowest lt 999)
   if valid eq 0

@@ -227,6 +227,13 @@ def test_loadstep_droop_and_rise_kept_apart(tmp_path):
     assert figures["vref_min_v"] == pytest.approx(0.55, abs=0.5e-3)
 
 
+# The trailing edge of each step kicks the other way, and can be the larger kick.
+def test_loadstep_extremes_over_both_steps(tmp_path):
+    figures, _ = loadstep(tmp_path, kick1=0.02, kick2=0.07, kick3=0.03, kick4=0.04, tau2="1u", tau4="1u")
+    assert figures["rise_mv"] == pytest.approx(70, abs=0.5)
+    assert figures["droop_mv"] == pytest.approx(40, abs=0.5)
+
+
 @pytest.mark.parametrize("slow", ["tau2", "tau4"])
 def test_loadstep_takes_the_slowest_edge(tmp_path, slow):
     figures, _ = loadstep(tmp_path, kick1=0.05, kick2=0.05, kick3=0.05, kick4=0.05, **{slow: "0.5u"})
