@@ -39,7 +39,7 @@ for k, (symbol, net) in enumerate([("iopin", "VDD"), ("iopin", "VSS"), ("ipin", 
                                   ("opin", "VREF"), ("ipin", "pbias_c")]):
     lines.append(f"C {{{symbol}.sym}} -400 {-400 + 30 * k} 0 0 {{name=p{k + 1} lab={net}}}")
 
-column = [0, 900, 1800, 2700, 3600, 4500, 5400]
+column = [0, 900, 1800, 2700, 3600, 4500, 5400, 6300, 7200]
 
 # bias
 mos("pmos", column[0], 0, "MC", "nbias", "pbias_c", "VDD", "VDD", "4u", "4u",
@@ -66,22 +66,42 @@ mos("nmos", column[3], 600, "M3", "mirror", "mirror", "VSS", "VSS", "24u", "1.5u
 # output stage
 mos("pmos", column[4], -300, "ML[23:0]", "top", "pbias", "VDD", "VDD", "16u", "2u",
     "current limit of M5, 96 MP units (43 uA at tt, 31 uA at ss, -40 C)\n"
-    "It is off while pbias carries no current in a supply ramp,\nwhen pgate still lags VDD. 12 mV across it at rest (tt)")
+    "It is off while pbias carries no current in a supply ramp. 11 mV across it at rest (tt)")
 mos("pmos", column[4], 0, "M5[17:0]", "VREF", "pgate", "top", "VDD", "4u", "2u",
-    "eighteen MP units, 8.9 uA at rest (tt), 6.6 uA at ss, -40 C\n"
-    "class AB, driven from stage1 through CLS, sources the 10 uA load step")
+    "eighteen MP units, class AB, sources the 10 uA load step\n"
+    "about 8 uA at rest (tt), 18 unit currents set by the M14 and M15 stack")
 mos("nmos", column[4], 600, "M6[17:0]", "VREF", "stage1", "VSS", "VSS", "24u", "1.5u",
     "eighteen M3 units, so gm6/CL at 20 pF stays above\ntwice the unity-gain frequency at every corner")
 
-# class-AB drive of M5
-mos("pmos", column[6], 0, "M8", "pgate", "pgate", "VDD", "VDD", "4u", "50u",
-    "sets M5's rest current, 1/25 of an MP unit against M5's 18 (430 to 1)\n"
-    "At 21 nA it is about 1.6 MOhm, so pgate keeps most of a step\nfor the 2 us of a conversion. "
-    "As a diode it pulls pgate up with VDD in a ramp")
-mos("nmos", column[6], 600, "M9", "pgate", "nbias", "VSS", "VSS", "1u", "40u",
-    "21 nA sink for M8 (tt), 1/20 of MB")
-twopin("sg13g2_pr/cap_cmim.sym", column[6], 300, "name=CLS model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X",
-       "stage1", "pgate", "2.05 pF level shift from stage1 to pgate\n0.69 of a stage1 step reaches pgate (tt)")
+# class-AB control between pgate and stage1
+mos("pmos", column[6], -600, "M12A", "pair", "pbias", "VDD", "VDD", "4u", "2u",
+    "two MP units in series, half a unit current into pgate (0.22 uA at tt)\n"
+    "At one unit the mismatch against M13 gave 2.2 mV of offset")
+mos("pmos", column[6], -300, "M12B", "pgate", "pbias", "pair", "VDD", "4u", "2u",
+    "lower half of the series pair")
+mos("pmos", column[6], 0, "M10", "stage1", "pfloat", "pgate", "pgate", "10u", "1u",
+    "floating PMOS, shares M12's current with M11 (0.08 uA at tt)\n"
+    "wide for a low VSG, so pfloat stays 0.16 V above VSS at 1.7 V, ss, -40 C\nbulk on its source, as M15's")
+mos("nmos", column[6], 300, "M11", "pgate", "nfloat", "stage1", "VSS", "10u", "1u",
+    "floating NMOS (0.15 uA at tt), pulls pgate down with stage1\nwhen VREF must source")
+mos("nmos", column[6], 600, "M13A", "stage1", "nbias", "return", "VSS", "2u", "4u",
+    "two MN units in series, take M12's current back out of stage1")
+mos("nmos", column[6], 900, "M13B", "return", "nbias", "VSS", "VSS", "2u", "4u",
+    "lower half of the series pair")
+
+# translinear stacks
+mos("pmos", column[7], -300, "M14", "pstack", "pstack", "VDD", "VDD", "4u", "2u",
+    "one M5 unit at the unit current, so M5 rests at 18 units\nwhile M10 runs at the density of an M15 unit")
+mos("pmos", column[7], 0, "M15[3:0]", "pfloat", "pfloat", "pstack", "pstack", "10u", "1u",
+    "four M10 units at one unit current, ties pfloat to VDD")
+mos("nmos", column[7], 600, "M16", "pfloat", "nbias", "VSS", "VSS", "2u", "4u",
+    "one MN unit for the PMOS stack")
+mos("pmos", column[8], -300, "M17", "nfloat", "pbias", "VDD", "VDD", "4u", "2u",
+    "one MP unit for the NMOS stack")
+mos("nmos", column[8], 0, "M18[3:0]", "nfloat", "nfloat", "nstack", "VSS", "10u", "1u",
+    "four M11 units at one unit current, ties nfloat to VSS")
+mos("nmos", column[8], 300, "M19", "nstack", "nstack", "VSS", "VSS", "24u", "1.5u",
+    "one M6 unit at the unit current, the same density as M3")
 
 # compensation and input filter
 twopin("sg13g2_pr/rhigh.sym", column[5], 0, "name=RZ w=0.5e-6 l=11e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1",
@@ -92,7 +112,8 @@ twopin("sg13g2_pr/cap_cmim.sym", column[5], 600, "name=CF model=cap_cmim w=26e-6
        "vin", "VSS", "1 pF, holds vin still above a few 100 kHz\nThe tap and mux leave vin at several 100 kOhm, and the tail couples\ninto it through M1 (8 deg of margin lost at 400 kOhm without CF).")
 
 # wire loads
-for k, net in enumerate(["nbias", "pbias", "tail", "stage1", "mirror", "zero", "pgate", "top"]):
+for k, net in enumerate(["nbias", "pbias", "tail", "stage1", "mirror", "zero", "pgate", "top",
+                          "pfloat", "nfloat", "pstack", "nstack"]):
     twopin("capa.sym", 900 * k, 1500, f"name=Cw{k + 1} m=1 value=5f", net, "VSS", "wire-load estimate")
 
 open(sys.argv[1], "w").write("\n".join(lines) + "\n")

@@ -269,26 +269,38 @@ another command. doc/crossings.rst has the crossing runs in full.
        recovery of 6.45 us in the 0.3 V range, -0.171 V and 8.84 us in
        the 0.6 V range (ss_cold).
      - medium
-     - M5's gates (pgate) are driven from stage1 through CLS (2.05 pF), so
-       M6 and M5 move together (class AB). M8, a 4u/50u PMOS diode at
-       21 nA, sets M5's rest current (8.9 uA at tt) and lets pgate follow
-       VDD up in a ramp. ML, 96 mirror units from pbias, caps M5 at about
-       43 uA (tt) and holds it off until the core runs. More standing
-       current was not taken, because a class-A M5 that sources 12 uA at
-       ss_cold would take the supply current at 125 C (tt) to about
-       25.7 uA. The first two class-AB drives failed at start-up
-       (failures.rst).
+     - M5's gates (pgate) are driven from stage1 through a floating
+       class-AB control, as in the Monticelli output stage. M10 (PMOS) and
+       M11 (NMOS) sit in parallel between pgate and stage1, and carry half
+       a unit current (0.22 uA at tt), which M12 sources into pgate and M13
+       takes back out of stage1. Two translinear stacks set their gates:
+       M14 (one M5 unit) and M15 (four M10 units) from VDD for M10, and M19
+       (one M6 unit) and M18 (four M11 units) from VSS for M11, each at one
+       unit current. M5 and M6 then rest at 18 unit currents (about 8 uA
+       at tt) and move together for a load step, and pgate stays tied to
+       VDD through M10 and its stack at every frequency. ML, 96 mirror
+       units from pbias, caps M5 at about 43 uA (tt) and holds it off
+       until the core runs. More standing current was not taken, because a
+       class-A M5 that sources 12 uA at ss_cold would take the supply
+       current at 125 C (tt) to about 25.7 uA. The three class-AB drives
+       before this one failed (failures.rst). The last of them coupled
+       stage1 to pgate through a 2.05 pF capacitor, which let supply ripple
+       onto M5's gate above some 35 kHz.
      - Rows ``load_recovery`` (5 us), ``load_droop`` (150 mV) and
        ``load_vref_min`` (VSS), bench ``loadstep``: 10 uA out of VREF for
-       2 us, then 10 uA into it 100 us later, 20 ns edges, 10 pF. At every
-       corner and both ranges the worst figures are 3.87 us, 83.7 mV and
-       0.191 V, all at ff_rwcs_lv in the 0.3 V range. During the 2 us step
-       VREF sits 1.6 to 1.8 mV below its settled value (tt), outside the
-       0.1% band, so a leading edge counts until the trailing edge has
-       recovered. Phase margin at 20 pF (ff_hot) 61.3 deg, supply current
-       14.45 uA and 17.19 uA at 125 C (tt). All from ``signoff sim
-       signoff/lepcurve.toml BENCH --corner CORNER --at full_range=R``, one
-       corner at a time, on the extracted core with the schematic buffer.
+       2 us, then 10 uA into it 100 us later, 20 ns edges, 10 pF. At
+       ss_cold and ff_rwcs_lv in both ranges the worst figures are 3.50 us
+       (ff_rwcs_lv, 0.3 V range), 80.1 mV (ff_rwcs_lv, 0.6 V range) and
+       0.195 V (ff_rwcs_lv, 0.3 V range). Phase margin at least 56.3 deg
+       (ff_hot at 1.7 V, 20 pF, 0.3 V range) over 2, 10 and 20 pF at
+       ff_hot, ff_hot at 1.7 V and ss_cold. Supply current 14.52 uA and
+       17.15 uA at 125 C (tt, 0.3 V range), 14.66 uA and 17.27 uA in the
+       0.6 V range. The smallest PSRR from 10 Hz to 10 MHz is 20.6 dB at
+       100 kHz (ss_cold, 0.6 V range), where the tap itself has 20.5 dB, and
+       VREF has 32.5 dB at 1 MHz against 14.7 dB with the capacitor drive.
+       All from ``signoff sim signoff/lepcurve.toml BENCH --corner CORNER
+       --at full_range=R``, one corner at a time, on the extracted core
+       with the schematic buffer.
 
 The vref row's 40 seeds were also run once at the fifth corner, outside CI:
 ``signoff sim signoff/lepcurve.toml vref --corner ff_rwcs_lv --samples 40``
@@ -312,8 +324,11 @@ have not had a review of their own.
 - The core currents are lower than planned: Iptat 0.21 uA and Ictat
   0.87 uA at tt, for 13.6 uA in total with the buffer.
 - After the review of the first cut, the buffer's output stage became class
-  AB (C9): stage1 drives M5 through CLS, M8 sets M5's rest current and ML
-  limits it. This change has not had a review of its own.
+  AB (C9). Its first drive, stage1 to M5 through a capacitor, failed on
+  supply rejection, on the settling of M5's gate after a late start and in
+  a supply dip (failures.rst). A floating class-AB control between M5's
+  gate and stage1 replaced it. This change has not had a review of its
+  own.
 - After the review of the first cut: the start-up pull-up is a stack of four
   long devices and the injectors are 0.5u/20u (C1, C4), every PMOS unit of
   the core's two mirrors is 8u/8u (C2), the mux's MN2 is 0.6 um long (C8),

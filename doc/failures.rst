@@ -261,3 +261,49 @@ The loadstep bench first stepped the load at 200 and 300 us. At ss_cold in the
 quarter of the 0.1% band, because pgate settles slowly through M9 after the
 core starts. The bench refuses to measure on a VREF that moves, so it gave no
 figure. The steps are now at 300 and 400 us.
+
+Supply ripple through the level-shift capacitor
+-----------------------------------------------
+The class-AB stage of the entries above drove pgate from stage1 through CLS
+(2.05 pF), with M8 (a 4u/50u PMOS diode at 21 nA) setting M5's rest current
+and M9 (1u/40u on nbias) as its sink. M8 ties pgate to VDD only below about 35
+kHz. Above that, CLS ties pgate to stage1, which is referenced to VSS, so
+supply ripple lands on M5's VSG. The smallest PSRR from 10 Hz to 10 MHz fell
+to 14.2 dB at 1.4 MHz (ss_cold, 0.6 V range, in the whole run that the README
+reports), and VREF rejected only 14.7 dB at 1 MHz. The same high-impedance
+node caused two more faults. At ss_cold the core starts some 55 us after the
+ramp, stage1's rise pushes pgate above its rest level through CLS, and only
+M9's 21 nA pulls it back, so a 10 uA step at 110 us drooped 106.5 mV and rose
+123.9 mV on its trailing edge, and a 1 uA step into 20 pF at 80 us rang by
+-20.7 and +28.7 mV. In a supply dip (3.3 V to 1.0 V and back at tt, the
+waveform of benches/dip.sp) CLS held pgate above VDD while VDD fell, and on
+the return M5 turned on before M6, so VREF overshot to 0.876 V in the 0.6 V
+range and the supply current peaked at 49.4 uA. CLS held pgate up to 0.73 V
+above VDD on the way down.
+
+We replaced CLS, M8 and M9 with a floating class-AB control (M10 to M19, see
+C9 in design_review.rst). pgate is then set by currents, and M10's gate stack
+ties it to VDD at every frequency. The same runs now give 68.7 mV of droop and
+54.2 mV of rise at 110 us, -4.9 and +4.8 mV for the small step, and 0.632 V
+and 15.5 uA in the dip, with pgate never above VDD. VREF rejects 32.5 dB at 1
+MHz, and the smallest rejection over the sweep is 20.6 dB at 100 kHz, which is
+the tap's own (20.5 dB). The psrr figures are from ``signoff sim`` at ss_cold
+in the 0.6 V range, the others from scratch decks run the same way at ss_cold
+(steps) and tt (dip) in the 0.6 V range, on the extracted core with the
+schematic buffer (decks not kept).
+
+Offset from the floating pair's current
+---------------------------------------
+The floating pair first ran at one unit current, sourced into pgate by an MP
+copy and taken back out of stage1 by an MN copy. The two copies differ,
+because MN, which sets the MP copies, sits at VDS = VDD - VSG(MP) (about 2.5 V
+at 3.3 V) while the sink sits at stage1 (about 0.63 V). The difference flows
+into stage1 and reads as a buffer offset. VREF fell by 2.2 mV at tt in both
+ranges, the offset moved by 0.95 mV over temperature against 0.02 to 0.04 mV
+before, and function at ff_rwcs_lv read -8.71% in the 0.3 V range (bench
+function and tc, ``signoff sim`` at tt and ff_rwcs_lv). The pair's source and
+sink are now two units in series each, at half a unit current, and the offset
+at tt is half as large (VREF -1.2 mV against the capacitor-driven stage) and
+moves by 0.40 mV over temperature (0.45 mV at 3.6 V). This costs some margin,
+56.3 deg against 59.9 deg at ff_hot, 1.7 V, 20 pF in the 0.3 V range, because
+the floating pair's gm sets the pole on pgate.

@@ -107,6 +107,19 @@ buffer of the first cut, and every figure met its limit there
 (doc/crossings.rst). The design review's runs and the project's own rows are
 in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
 
+The table predates the buffer's present output drive, a floating class-AB
+control between M5's gate and stage1 (C9 in doc/design_review.rst). Its
+predecessor, a capacitor from stage1 to M5's gate, let supply ripple onto M5
+above some 35 kHz. The buffer's rows were rerun one bench and corner at a time
+with `signoff sim` on the new drive (stability, loadstep, idd, psrr, startup,
+function and tc at their worst corners, vref and line at ff_rwcs_lv), and each
+of those figures meets its row. Some moved: the worst phase margin is 56.3 deg
+(ff_hot at 1.7 V, 20 pF), the load step recovers in 3.50 us with 80.1 mV of
+droop (ff_rwcs_lv), the supply current is 14.7 uA (17.3 uA at 125 C, tt), and
+VREF at ff_rwcs_lv and 1.7 V reads -8.57% in the 0.3 V range. The whole run,
+the other corners of vref and line, the mismatch seeds, the model fit and the
+datasheet have not been rerun on it.
+
 ### Noise and supply rejection
 
 benches/noise.sp runs a .noise analysis of the whole circuit at VREF, with a
@@ -116,8 +129,12 @@ that band. benches/psrr.sp sweeps the supply from 10 Hz to 10 MHz and gives the
 rejection at 10 kHz and the smallest rejection over the sweep. These figures
 have no limit. They are recorded as goals for the datasheet. The table below
 comes from `signoff run signoff/lepcurve.toml` (benches noise and psrr), with
-the core extracted (C only) and the mux and the class-AB buffer on their
-schematics.
+the core extracted (C only) and the mux and the capacitor-driven class-AB
+buffer on their schematics. With the floating class-AB drive the smallest
+rejection at ss_cold is 20.6 dB at 100 kHz in the 0.6 V range and 25.1 dB at
+126 kHz in the 0.3 V range, and 10 kHz reads 35.4 and
+41.3 dB (`signoff sim`, psrr, ss_cold). In the 0.6 V range the tap itself
+rejects 20.5 dB at 100 kHz. The tt columns were not rerun.
 
 | figure | tt, 0.3 V | tt, 0.6 V | ss_cold, 0.3 V | ss_cold, 0.6 V |
 |---|---|---|---|---|
