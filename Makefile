@@ -81,7 +81,7 @@ review: netlists build/derived/without_m7_extracted.spice
 	done 2>&1 | tee build/review/dr8.log
 
 # each block's shortest bench once at the crossings, outside CI (doc/crossings.rst)
-CROSSINGS := ss_cold_hv,ff_rwcs_lv,ff_hot_lv,ss_hot_lv,ff_cold_hv,ss_rbcs_lv,ss_rbcs_hv,ff_rwcs_hv
+CROSSINGS := ss_cold_hv,ff_rwcs_lv,ff_hot_lv,ss_hot_lv,ff_cold_hv,ss_rbcs_lv,ss_rbcs_hv,ff_rwcs_hv,ff_rwcs_cold_hv
 CROSSING_BENCHES := function vref tc line psrr idd startup stability loadstep ctat_loop ptat headroom
 crossings: netlists build/layout/core.gds build/core/core.spice build/derived/ctat_open.spice
 	@mkdir -p build/review
