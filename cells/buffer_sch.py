@@ -42,8 +42,12 @@ for k, (symbol, net) in enumerate([("iopin", "VDD"), ("iopin", "VSS"), ("ipin", 
 column = [0, 900, 1800, 2700, 3600, 4500, 5400, 6300, 7200]
 
 # bias
-mos("pmos", column[0], 0, "MC", "nbias", "pbias_c", "VDD", "VDD", "4u", "4u",
-    "copy of the core's pbias_c unit (half of Ictat)\nthe only gate that this cell puts on pbias_c")
+twopin("sg13g2_pr/rhigh.sym", column[0], -900, "name=RB w=0.5e-6 l=120e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1",
+       "pbias_c", "pbias_filter", "about 360 kOhm, with CB a 0.45 MHz corner between the core's\npbias_c and MC's gate. Without it the swings of this cell reach\npbias_c through MC, and the core kept firing its injector at ff,\n-40 C, 3.6 V with rhigh wcs (0.6 V range)")
+twopin("sg13g2_pr/cap_cmim.sym", column[0], -600, "name=CB model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X",
+       "pbias_filter", "VDD", "1 pF to VDD, so MC's gate follows VDD above the corner")
+mos("pmos", column[0], 0, "MC", "nbias", "pbias_filter", "VDD", "VDD", "4u", "4u",
+    "copy of the core's pbias_c unit (half of Ictat)\nthe only gate that this cell puts on pbias_c, behind RB")
 mos("nmos", column[0], 300, "MB", "nbias", "nbias", "VSS", "VSS", "2u", "4u",
     "bias diode, long L so that MN follows it closely")
 mos("pmos", column[1], 0, "MP", "pbias", "pbias", "VDD", "VDD", "4u", "2u",
@@ -113,7 +117,7 @@ twopin("sg13g2_pr/cap_cmim.sym", column[5], 600, "name=CF model=cap_cmim w=26e-6
 
 # wire loads
 for k, net in enumerate(["nbias", "pbias", "tail", "stage1", "mirror", "zero", "pgate", "top",
-                          "pfloat", "nfloat", "pstack", "nstack"]):
+                          "pfloat", "nfloat", "pstack", "nstack", "pbias_filter"]):
     twopin("capa.sym", 900 * k, 1500, f"name=Cw{k + 1} m=1 value=5f", net, "VSS", "wire-load estimate")
 
 open(sys.argv[1], "w").write("\n".join(lines) + "\n")
