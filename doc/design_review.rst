@@ -312,6 +312,85 @@ signoff/core.toml: one M2 unit of the common-centroid array wired as M1. LVS
 catches it (M1 160 um wide in the layout against 80 um, M2 560 um against
 640 um).
 
+Review of the class-AB output stage
+-----------------------------------
+The first class-AB drive of M5 (C9), in which stage1 reached pgate through a
+2.05 pF capacitor (CLS) and a 21 nA diode (M8, M9) tied pgate to VDD, was
+reviewed on its own, by hand and with single benches and scratch decks at the
+worst corners, on the extracted core with the schematic buffer. The crossings
+were then run again with it, and one of them gave AB5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and its figure
+   * - AB1
+     - ss_cold, 10 us ramp: the core starts at 55 to 60 us, stage1's rise
+       lifts pgate 128 mV above rest through CLS, and 21 nA takes about
+       100 us to pull it back. A 10 uA step at 110 us droops 106.7 mV
+       (70.0 mV settled), and a 1 uA step into 20 pF at 80 us rings
+       (-20.9 and +27.5 mV).
+     - medium
+     - The floating class-AB control of C9 replaces CLS, M8 and M9, so
+       pgate has no capacitor to hold a start-up step.
+     - Scratch decks at ss_cold, 0.6 V range (not kept): the step at
+       110 us droops 68.7 mV, and the 1 uA step at 80 us gives -4.9 and
+       +4.8 mV.
+   * - AB2
+     - Above gm8/(2 pi 2.9 pF), about 35 kHz, pgate followed stage1 and not
+       VDD, so supply ripple reached M5's VSG. ss_cold, 0.6 V range: PSRR
+       14.7 dB at 1 MHz (class A: 42.8 dB), worst 14.2 dB at 1.41 MHz.
+     - medium
+     - The floating control ties pgate to VDD through M10 and its stack
+       at every frequency.
+     - psrr bench, ss_cold: worst 20.7 dB at 100 kHz in the 0.6 V range,
+       where the tap itself has 20.5 dB, and 25.2 dB at 112 kHz in the
+       0.3 V range (``signoff sim signoff/lepcurve.toml psrr --corner
+       ss_cold``).
+   * - AB3
+     - tt, 0.6 V range, supply dip from 3.3 V to 1.0 V and back with 10 us
+       edges: CLS held pgate 0.73 V above VDD while VDD fell, and on the
+       return M5 turned on before M6, so VREF overshot to 0.875 V (class
+       A: 0.632 V) and the supply current peaked at 49.4 uA.
+     - medium
+     - The floating control, as for AB1.
+     - Scratch deck of the dip at tt, 0.6 V range (not kept): VREF peaks
+       at 0.632 V, the supply current at 15.5 uA, and pgate stays at least
+       0.40 V below VDD.
+   * - AB4
+     - The loadstep bench took the largest rise from the sink step alone,
+       so the trailing edge of the source step was never measured: +83.5 mV
+       at ss_cold, 0.3 V range, where the bench printed 47.4 mV.
+     - low
+     - The largest rise and fall are taken over both steps.
+     - tests/test_benches.py::test_loadstep_extremes_over_both_steps and
+       the load_droop row.
+   * - AB5
+     - Crossing of fast devices, high-ohmic rhigh, -40 C and 3.6 V, 0.6 V
+       range, from the 10 us ramp: the core fires its injector again and
+       again (supply current between 3.3 and 30 uA, V(R1) 60 mV against
+       41.8 mV at 300 us, VREF near 0.8 V), with either class-AB drive.
+       The first cut's class-A buffer started there. The ptat bench reached
+       that point only from an op and read -2.3%. In a scratch deck, an
+       ideal copy of the tap at the buffer's input, or of pbias_c at MC's
+       gate, let the core start, so the loop runs from the tap through the
+       buffer and MC back into the core's pbias_c.
+     - high
+     - RB (about 360 kOhm) and CB (1 pF to VDD) in front of MC's gate, a
+       0.45 MHz corner. Half of ML (48 units) was tried first: the core
+       started but took 114 us, and the load recovery at ff_rwcs_lv grew
+       to 8.85 us.
+     - Row ``startup_fast_cold`` (ff_rwcs_lv moved to -40 C and 3.6 V,
+       both ranges) and the crossing ff_rwcs_cold_hv in
+       review/crossings.toml: 22.7 us and 21.5 us (0.3 V and 0.6 V range,
+       ``signoff sim review/crossings.toml startup --corner
+       ff_rwcs_cold_hv``), VREF error -8.45% and -8.24% (function).
+
 Changes after the review
 ------------------------
 Three changes to the architecture were made while the cells were built. They
@@ -324,11 +403,11 @@ have not had a review of their own.
 - The core currents are lower than planned: Iptat 0.21 uA and Ictat
   0.87 uA at tt, for 13.6 uA in total with the buffer.
 - After the review of the first cut, the buffer's output stage became class
-  AB (C9). Its first drive, stage1 to M5 through a capacitor, failed on
-  supply rejection, on the settling of M5's gate after a late start and in
-  a supply dip (failures.rst). A floating class-AB control between M5's
-  gate and stage1 replaced it. This change has not had a review of its
-  own.
+  AB (C9). Its first drive, stage1 to M5 through a capacitor, was
+  reviewed (AB1 to AB5 above) and replaced by a floating class-AB control
+  between M5's gate and stage1, and MC's gate now sits behind RB and CB.
+  The floating control itself has had the worst-corner benches and the
+  crossings run on it, but no review of its own.
 - After the review of the first cut: the start-up pull-up is a stack of four
   long devices and the injectors are 0.5u/20u (C1, C4), every PMOS unit of
   the core's two mirrors is 8u/8u (C2), the mux's MN2 is 0.6 um long (C8),

@@ -307,3 +307,24 @@ at tt is half as large (VREF -1.2 mV against the capacitor-driven stage) and
 moves by 0.40 mV over temperature (0.45 mV at 3.6 V). This costs some margin,
 56.3 deg against 59.9 deg at ff_hot, 1.7 V, 20 pF in the 0.3 V range, because
 the floating pair's gm sets the pole on pgate.
+
+A core that kept firing its injector behind the class-AB buffer
+---------------------------------------------------------------
+The crossings, run again with the class-AB buffer, gave a V(R1) error of
+-2.3% at ff_rwcs_hv at -40 C, the one point of the ptat bench that reaches
+fast devices, high-ohmic rhigh, cold and 3.6 V together. That bench solves
+an op. A 10 us ramp at the same point (scratch deck from the bench's run
+folder) never settled: the start-up injector fired every few us, the supply
+current swung between 3.3 and 30 uA, and VREF sat near 0.8 V in the 0.6 V
+range. The first cut's class-A buffer started there, and so did the class-AB
+buffer with CLS removed or with ML halved. Ideal copies of the tap at the
+buffer's input, or of pbias_c at MC's gate, also let the core start, so the
+tap, the buffer and MC closed a loop back into the core's pbias_c while the
+core was still settling from its kick. Halving ML started the core but took
+114 us to settle and stretched the load recovery at ff_rwcs_lv to 8.85 us.
+The floating class-AB control alone did not mend it (startup 390 us at the
+crossing in the 0.6 V range). MC's gate now sits behind RB (about 360 kOhm)
+and CB (1 pF to VDD), and the crossing starts in 22.7 us and 21.5 us
+(``signoff sim review/crossings.toml startup --corner ff_rwcs_cold_hv``).
+The crossing stays in review/crossings.toml, and the row startup_fast_cold
+runs the same point in CI from the ff_rwcs_lv corner.
