@@ -20,6 +20,11 @@ if idd_ua > 1
   let settle_us = (settled-10u)*1e6
   echo "settle_us = $&settle_us"
   echo "final_vref_v = $&final"
+  * how far VREF rises above its final value on the way up
+  let peak = vecmax(v(VREF))
+  let overshoot_pct = (peak-final)/final*100
+  echo "peak_vref_v = $&peak"
+  echo "overshoot_pct = $&overshoot_pct"
 
   * the waveform, into the run folder for the datasheet
   set wr_singlescale

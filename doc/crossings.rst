@@ -13,54 +13,87 @@ there in CI:
 - ff_rwcs_lv (ff devices, rhigh and cap wcs, 27 C, 1.7 V), the worse of the two
   passive crossings for VREF at 27 C (C2).
 
-The other six crossings are in review/crossings.toml, and ``make crossings``
-runs every bench below at all eight.
+The other seven crossings are in review/crossings.toml, and ``make crossings``
+runs every bench below at all nine. The ninth, ff_rwcs_cold_hv (ff devices,
+rhigh and cap wcs, -40 C, 3.6 V), was added when the class-AB buffer kept the
+core's injector firing there (AB5 in design_review.rst).
 
 Results
 -------
 Every figure is from ``make crossings`` (``signoff sim review/crossings.toml
-BENCH --corner ...``) on the extracted core with the schematic mux and buffer,
-without mismatch. Each cell gives the worst value over both ranges and over the
-row's other conditions (supply ends for vref and tc, 2, 10 and 20 pF for
-stability, -40, 27 and 125 C for ptat). The table was typed out from that run's
-log.
+BENCH --corner ...``, 29 min on 8 cores) on the extracted core with the
+schematic mux and the floating class-AB buffer, without mismatch. Each cell
+gives the worst value over both ranges and over the row's other conditions
+(supply ends for vref and tc, 2, 5, 10, 15 and 20 pF for stability, -40, 27
+and 125 C for ptat). The table was typed out from that run's values, and the
+start-up peak was read from the waveforms that the startup bench writes in the
+same run. The startup runs at -40 C and 3.6 V that the startup_fast_cold row
+adds at every corner are left out of the settling and peak rows.
 
-======================  =====  ======  ======  ======  ======  ======  ======  ======  ======
-figure                  limit  ss      ff      ff      ss      ff      ss      ss      ff
-                               cold    rwcs    hot     hot     cold    rbcs    rbcs    rwcs
-                               3.6 V   1.7 V   1.7 V   1.7 V   3.6 V   1.7 V   3.6 V   3.6 V
-======================  =====  ======  ======  ======  ======  ======  ======  ======  ======
-function error (%)      +-10   3.63    -8.38   -3.09   2.42    -4.73   7.80    7.91    -8.18
-VREF at 27 C (%)        +-10   3.44    -8.38   -4.04   3.44    -4.04   7.91    7.91    -8.38
-box TC (ppm/C)          150    64.1    78.7    114     64.1    114     113     113     78.7
-line (%/V)              2      0.064   0.103   0.088   0.092   0.070   0.057   0.057   0.103
-PSRR 10 kHz (dB)        30     35.6    36.5    42.2    38.5    39.1    40.6    40.6    36.5
-supply current (uA)     25     10.4    9.56    19.9    12.8    15.7    18.6    19.6    10.3
-settling (us)           100    27.1    27.1    11.6    16.3    11.5    14.4    9.79    15.6
-buffer margin (deg)     45     73.8    67.4    56.0    64.4    62.2    60.3    60.7    68.1
-CTAT loop margin (deg)  45     54.3    52.8    53.7    57.1    50.7    53.2    53.1    52.7
-V(R1) error (%)         +-2    0.90    0.65    1.34    0.70    1.51    1.40    1.52    0.92
-ctat headroom (V)       0.1    0.170   0.222   0.401   0.330   0.208   0.260   0.278   0.237
-======================  =====  ======  ======  ======  ======  ======  ======  ======  ======
+=========================  =====  ======  ======  ======  ======  ======  ======  ======  ======  ======
+figure                     limit  ss      ff      ff      ss      ff      ss      ss      ff      ff
+                                  cold    rwcs    hot     hot     cold    rbcs    rbcs    rwcs    rwcs
+                                  3.6 V   1.7 V   1.7 V   1.7 V   3.6 V   1.7 V   3.6 V   3.6 V   cold
+                                                                                                  3.6 V
+=========================  =====  ======  ======  ======  ======  ======  ======  ======  ======  ======
+function error (%)         +-10   3.44    -8.57   -3.31   2.32    -5.08   7.76    7.73    -8.68   -8.45
+VREF at 27 C (%)           +-10   3.22    -8.68   -4.31   3.22    -4.31   7.76    7.76    -8.68   -8.68
+box TC (ppm/C)             150    69.8    86.0    109     69.8    109     109     109     86.0    86.0
+line (%/V)                 2      0.095   0.091   0.093   0.101   0.084   0.099   0.099   0.091   0.087
+PSRR 10 kHz (dB)           30     35.6    36.4    42.0    38.4    39.2    40.5    40.6    36.5    35.4
+supply current (uA)        25     11.4    9.72    20.5    13.1    17.3    18.4    21.1    11.4    10.5
+supply current 125 C (uA)  25     14.6    11.6    20.5    13.1    22.6    23.0    25.3    13.0    13.0
+settling (us)              100    20.9    19.4    13.5    19.2    10.4    14.6    13.6    14.6    22.7
+start-up peak (V)          none   0.930   0.726   0.647   0.691   0.856   0.908   0.929   0.736   0.781
+buffer margin (deg)        45     76.3    69.9    56.3    67.7    61.6    58.2    61.2    74.3    76.6 *
+load recovery (us)         5      1.89    3.50    3.09    3.58    1.12    1.81    1.22    1.83    3.07
+load droop (mV)            150    58.2    80.1    57.3    82.9    40.8    47.7    41.8    69.5    61.8
+CTAT loop margin (deg)     45     56.7    53.7    49.8    53.8    51.7    52.0    52.0    53.7    55.2
+V(R1) error (%)            +-2    0.90    0.65    1.34    0.70    1.51    1.40    1.52    0.92    0.92
+ctat headroom (V)          0.1    0.170   0.222   0.401   0.330   0.208   0.260   0.278   0.237   0.175
+smallest PSRR, 0.3 V (dB)  none   23.9    25.5    26.9    26.8    23.6    25.9    24.4    24.6    24.0
+smallest PSRR, 0.6 V (dB)  none   19.6    20.8    21.8    22.0    18.8    21.2    19.5    20.1    19.6
+=========================  =====  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
-Every figure meets its limit at every crossing. The supply-current limit of the
-specification holds at typical process and 3.3 V only; the crossings show that
-even the worst of them (ss devices with low-ohmic resistors at 125 C, 23.5 uA
-in the idd bench's hot run) stays under 25 uA. The TC rows at 80 and 30 ppm/C
-hold at tt alone and are not judged here.
+Every row with a limit meets it at every crossing but one: the supply current
+at 125 C reaches 25.3 uA at ss devices with low-ohmic resistors and 3.6 V
+(ss_rbcs_hv, the idd bench's hot run). The specification bounds the supply
+current at typical process and 3.3 V only, where it is 14.7 uA (17.3 uA at
+125 C), and the row supply_current_hot keeps the budget at the hot end of tt,
+so this is not a miss of a limit; it is the crossing to watch if the bias
+grows. The first cut, with its class-A buffer, drew 23.5 uA there, and the
+floating class-AB control added the rest. The TC rows at 80 and 30 ppm/C hold
+at tt alone and are not judged here.
+
+\* The stability bench gave no figure at one of the six points of
+ff_rwcs_cold_hv: its transient op (``optran``, 100 ns steps) stopped with
+"timestep too small" and nan on VDD at 10 pF in the 0.3 V range. With 50 ns
+steps that point converged (93.0 deg) and the one at 2 pF failed instead, so
+the failure follows the step and not the load. The cell is the smallest margin
+over the points that converged in either run, 2 pF from the first (104.5 deg)
+and 10 pF from the second (``signoff sim review/crossings.toml stability
+--corner ff_rwcs_cold_hv --samples 0`` with the deck's step edited in a
+scratch copy, not kept). The bench keeps 100 ns, with which every corner of
+signoff/lepcurve.toml converges, and the crossing stays with one point
+unmeasured in ``make crossings`` (doc/failures.rst).
 
 What the crossings show
 -----------------------
 VREF at 27 C is the figure closest to its limit. The passive crossings take it
-to -8.38% and +7.91%, where the locked corners reach -4.0% and +3.6%, because
+to -8.68% and +7.76%, where the locked corners reach -4.31% and +3.22%, because
 slow and fast devices move VREF by about +5.4% and -6.3% while the resistor
 corners move it by 2.2% in the other direction on the locked corners and in
 the same one on these. C2 in design_review.rst gives the analysis and what
-was done about it. The vref row's 40 seeds run once at ff_rwcs_lv give a sigma of 1.42% (0.3 V
-range, ``signoff sim signoff/lepcurve.toml vref --corner ff_rwcs_lv --samples
-40``), so a die there lies 1.1 sigma inside the row.
+was done about it. The vref row's 40 seeds, run once at ff_rwcs_lv, give a
+sigma of 1.48% in the 0.3 V range and 1.27% in the 0.6 V range (``signoff sim
+signoff/lepcurve.toml vref --corner ff_rwcs_lv --samples 40``, 2 min 24 s), so
+a die there at 3.6 V, where the nominal reads -8.68%, lies 0.9 sigma inside
+the row (the seeds run at the corner's own 1.7 V). With the first cut's class-A buffer the same run gave 1.42% and 1.1
+sigma.
 
-PSRR at the output is lowest at ss, -40 C (35.6 dB at 3.6 V), set by tap_full
-itself (35.7 dB), and the TC is highest at the fast crossings (114 ppm/C), where
-M7's leakage is strongest. The CTAT copy loop keeps at least 50.7 degrees, at
-ff, -40 C, 3.6 V.
+PSRR at 10 kHz is lowest at fast devices, -40 C and 3.6 V with wcs passives
+(35.4 dB) and at ss, -40 C, 3.6 V (35.6 dB); in the first cut's run tap_full
+itself rejected 35.7 dB at ss, -40 C. The TC is highest at the fast and hot
+crossings (109 ppm/C), where M7's leakage is strongest. The CTAT copy loop
+keeps at least 49.8 degrees, at ff, 125 C, 1.7 V. VREF peaks at up to 0.93 V
+on the way up from the ramp (AB6), at the slow crossings.

@@ -305,7 +305,9 @@ another command. doc/crossings.rst has the crossing runs in full.
 The vref row's 40 seeds were also run once at the fifth corner, outside CI:
 ``signoff sim signoff/lepcurve.toml vref --corner ff_rwcs_lv --samples 40``
 gave a sigma of 1.42% (0.3 V range) and 1.27% (0.6 V range) on the extracted
-core, so a die there lies 1.1 sigma inside the +-10% row.
+core with the class-A buffer, so a die there lay 1.1 sigma inside the +-10%
+row. With the floating class-AB buffer the same run gives 1.48% and 1.27%,
+and the nominal at 3.6 V reads -8.68%, so the margin is 0.9 sigma.
 
 The layout itself has one planted fault, tests/faults/ptat_unit_as_m1.patch in
 signoff/core.toml: one M2 unit of the common-centroid array wired as M1. LVS
@@ -318,7 +320,8 @@ The first class-AB drive of M5 (C9), in which stage1 reached pgate through a
 2.05 pF capacitor (CLS) and a 21 nA diode (M8, M9) tied pgate to VDD, was
 reviewed on its own, by hand and with single benches and scratch decks at the
 worst corners, on the extracted core with the schematic buffer. The crossings
-were then run again with it, and one of them gave AB5.
+were then run again with it, and one of them gave AB5. AB6 was found in the
+start-up plot of the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -390,6 +393,24 @@ were then run again with it, and one of them gave AB5.
        review/crossings.toml: 22.7 us and 21.5 us (0.3 V and 0.6 V range,
        ``signoff sim review/crossings.toml startup --corner
        ff_rwcs_cold_hv``), VREF error -8.45% and -8.24% (function).
+   * - AB6
+     - tt, 10 us ramp, 0.3 V range: the taps reach 0.3 V about 2 us
+       before the buffer's bias, which comes from pbias_c through MC.
+       Stage1 sits at 0 V, so when the bias arrives the floating pair turns
+       M5 fully on (supply current 35 uA), and pgate rises again only with
+       M12's one unit. VREF overshoots to 0.82 V (0.85 V in the 0.6 V
+       range) and is back near 0.3 V some 2 us later. No row bounds it;
+       VREF stays below VDD, and an ADC does not convert while its
+       reference starts, but a bias taken from VREF would triple for up to
+       3 us (VREF above 110% of its final value from 25.1 to 28.1 us at
+       ss_cold_hv, 0.3 V range, in the startup runs of ``make signoff``).
+     - low
+     - None yet. In scratch decks at tt (0.3 V range, not kept), M12
+       three times wider gave a 0.76 V peak but moved VREF to 0.253 V,
+       half of ML gave 0.64 V, and an ideal short across RB 0.75 V. The
+       datasheet gives the peak at every corner.
+     - Stretch row ``startup_peak`` from the startup bench at every corner
+       (no limit); tests/test_benches.py::test_startup_overshoot.
 
 Changes after the review
 ------------------------
@@ -407,7 +428,8 @@ have not had a review of their own.
   reviewed (AB1 to AB5 above) and replaced by a floating class-AB control
   between M5's gate and stage1, and MC's gate now sits behind RB and CB.
   The floating control itself has had the worst-corner benches and the
-  crossings run on it, but no review of its own.
+  crossings run on it, but no review of its own. AB6 was found on it in
+  the start-up plot of the datasheet.
 - After the review of the first cut: the start-up pull-up is a stack of four
   long devices and the injectors are 0.5u/20u (C1, C4), every PMOS unit of
   the core's two mirrors is 8u/8u (C2), the mux's MN2 is 0.6 um long (C8),

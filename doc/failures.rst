@@ -269,8 +269,8 @@ The class-AB stage of the entries above drove pgate from stage1 through CLS
 and M9 (1u/40u on nbias) as its sink. M8 ties pgate to VDD only below about 35
 kHz. Above that, CLS ties pgate to stage1, which is referenced to VSS, so
 supply ripple lands on M5's VSG. The smallest PSRR from 10 Hz to 10 MHz fell
-to 14.2 dB at 1.4 MHz (ss_cold, 0.6 V range, in the whole run that the README
-reports), and VREF rejected only 14.7 dB at 1 MHz. The same high-impedance
+to 14.2 dB at 1.4 MHz (ss_cold, 0.6 V range, in a whole run of signoff/lepcurve.toml
+on that buffer), and VREF rejected only 14.7 dB at 1 MHz. The same high-impedance
 node caused two more faults. At ss_cold the core starts some 55 us after the
 ramp, stage1's rise pushes pgate above its rest level through CLS, and only
 M9's 21 nA pulls it back, so a 10 uA step at 110 us drooped 106.5 mV and rose
@@ -328,3 +328,37 @@ and CB (1 pF to VDD), and the crossing starts in 22.7 us and 21.5 us
 (``signoff sim review/crossings.toml startup --corner ff_rwcs_cold_hv``).
 The crossing stays in review/crossings.toml, and the row startup_fast_cold
 runs the same point in CI from the ff_rwcs_lv corner.
+
+Start-up overshoot of the class-AB buffer
+-----------------------------------------
+The datasheet's start-up plot at tt showed VREF rising to 0.82 V in the 0.3 V
+range (0.85 V in the 0.6 V range) before it settled, where the
+capacitor-driven stage had peaked near its final value. The taps reach their
+value about 2 us before the buffer's bias, which comes from pbias_c through
+MC. Stage1 waits at 0 V, so when the bias arrives the floating pair turns M5
+fully on, and only M12's one unit pulls pgate back up. No row bounds the peak.
+Three changes tried in scratch decks at tt (0.3 V range, not kept) did not
+remove it: M12 three times wider (0.76 V, and VREF moved to 0.253 V), half of
+ML (0.64 V), and an ideal short across RB (0.75 V). It stays open as AB6 in
+design_review.rst, and the stretch row startup_peak records the peak at every
+corner (0.95 V at ss_cold in the 0.6 V range, ``make signoff``).
+
+Transient op at the cold fast crossing
+--------------------------------------
+At ff_rwcs_cold_hv the stability bench's transient op (``optran`` with 100 ns
+steps) stopped at one of its six points with "timestep too small" and nan on
+VDD. With 50 ns steps that point converged and another failed, so the
+failure moves with the step. A 150 us transient of the same deck with the
+supply ramped over 10 us by a PWL source, in a scratch copy, started the core (VREF 0.275 V, 10.4 uA),
+so the circuit starts there and the failure is the solver's. The bench keeps
+100 ns, with which every corner of signoff/lepcurve.toml converges, and the
+point stays unmeasured in ``make crossings`` (doc/crossings.rst).
+
+Datasheet plot with two runs of one range
+-----------------------------------------
+Once the row startup_fast_cold took the startup bench to -40 C and 3.6 V,
+``signoff sim`` ran those points at tt as well, and the start-up plot script
+found two runs of each range and stopped. The plot scripts now leave out runs
+whose folder names a temperature of their own, and
+tests/test_datasheet.py::test_runs_at_a_temperature_of_their_own_left_out
+holds them to it.

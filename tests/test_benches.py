@@ -136,9 +136,17 @@ def test_startup_settling(tmp_path, start, expected):
     assert figures["settle_us"] == pytest.approx(expected, abs=0.2)
 
 
+@pytest.mark.parametrize("start, expected", [(0, 0.0), (1.5, 50.0), (2.2, 120.0)])
+def test_startup_overshoot(tmp_path, start, expected):
+    figures, _ = run_bench(tmp_path, "startup", "standin_step.sp", start=start)
+    assert figures["overshoot_pct"] == pytest.approx(expected, abs=0.5)
+    assert figures["peak_vref_v"] == pytest.approx(0.6 * (1 + expected / 100), abs=0.003)
+
+
 def test_startup_dead_core_gives_no_figure(tmp_path):
     figures, log = run_bench(tmp_path, "startup", "standin_step.sp", on=1e-6)
     assert "settle_us" not in figures
+    assert "overshoot_pct" not in figures
     assert "core carries no current" in log
 
 

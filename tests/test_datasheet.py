@@ -52,6 +52,28 @@ def test_spread_typical_narrowed_by_load(name):
     assert (result.least.value, result.typical.value, result.greatest.value) == (57.2, 80.0, 94.9)
 
 
+TYPICAL_OUTSIDE = [
+    "tc_typ,tt full_range=0,11.3,ppm/C,schematic",
+    "tc_corners,tt full_range=0 vdd=3.6,11.7,ppm/C,schematic",
+    "tc_corners,ff_hot full_range=0 vdd=1.7,105.1,ppm/C,schematic",
+    "tc_typ,tt full_range=1,120.0,ppm/C,schematic",
+    "tc_corners,tt full_range=1 vdd=3.6,13.4,ppm/C,schematic",
+    "tc_corners,ff_hot full_range=1 vdd=1.7,109.2,ppm/C,schematic",
+]
+
+
+@pytest.mark.parametrize("lines", [TYPICAL_OUTSIDE, TYPICAL_OUTSIDE[::-1]])
+def test_min_and_max_take_in_a_typical_from_another_row(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    below = spread(read_values(path), "tc_corners", {"full_range": 0}, unit="ppm/C", typical_row="tc_typ")
+    assert (below.least.value, below.least.row, below.typical.value, below.greatest.value) == \
+        (11.3, "tc_typ", 11.3, 105.1)
+    above = spread(read_values(path), "tc_corners", {"full_range": 1}, unit="ppm/C", typical_row="tc_typ")
+    assert (above.least.value, above.typical.value, above.greatest.value, above.greatest.row) == \
+        (13.4, 120.0, 120.0, "tc_typ")
+
+
 def test_two_typical_values_fail():
     with pytest.raises(ValuesError, match="2 values for the typical figure"):
         spread(read_values(CASES / ORDERS[0]), "phase_margin", unit="deg")
@@ -215,6 +237,16 @@ def test_runs_by_range(tmp_path):
     assert sorted(range_runs(tmp_path, "tc_curve.data")) == [0, 1]
     with pytest.raises(DataError, match="no run wrote"):
         range_runs(tmp_path, "psrr_curve.data")
+
+
+def test_runs_at_a_temperature_of_their_own_left_out(tmp_path):
+    for name in ("tt_full_range_0.0_temp_-40_vdd_3.3", "tt_full_range_0.0_vdd_3.3",
+                 "tt_full_range_1.0_temp_-40_vdd_3.3"):
+        (tmp_path / "spec" / "startup" / name).mkdir(parents=True)
+        (tmp_path / "spec" / "startup" / name / "startup_curve.data").write_text("")
+    runs = range_runs(tmp_path, "startup_curve.data")
+    assert sorted(runs) == [0]
+    assert runs[0].parent.name == "tt_full_range_0.0_vdd_3.3"
 
 
 # the curve that tc.sp writes, on the linear stand-in: 1000 ppm/C about 0.6 V at 27 C

@@ -115,13 +115,15 @@ def run_cell(line):
     figure = line.figure
     show = figure.get("show", COLUMNS)
     parts = []
+    def other(value):
+        return f" ({value.row})" if value.row != figure["row"] else ""
+
     if "min" in show:
-        parts.append(f"min {place(line.least, figure)}")
+        parts.append(f"min {place(line.least, figure)}{other(line.least)}")
     if "typ" in show:
-        other = f" ({line.typical.row})" if line.typical.row != figure["row"] else ""
-        parts.append(f"typ {place(line.typical, figure)}{other}")
+        parts.append(f"typ {place(line.typical, figure)}{other(line.typical)}")
     if "max" in show:
-        parts.append(f"max {place(line.greatest, figure)}")
+        parts.append(f"max {place(line.greatest, figure)}{other(line.greatest)}")
     return f"{figure['row']}: " + ", ".join(parts)
 
 

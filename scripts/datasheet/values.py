@@ -146,4 +146,9 @@ def spread(values, row, where=None, unit=None, typical_corner="tt", typical_row=
                           f"expected exactly one")
     if unit is not None and typical[0].unit != unit:
         raise ValuesError(f"{describe(typical_row, conditions, typical_corner)}: unit {typical[0].unit}, expected {unit}")
+    # A typical figure from a row of its own (tc_typ at 3.3 V beside tc_corners
+    # at 1.7 and 3.6 V) may lie outside the corners' spread; min and max take it
+    # in, so that min <= typ <= max.
+    least = min(least, typical[0], key=lambda value: value.value)
+    greatest = max(greatest, typical[0], key=lambda value: value.value)
     return Spread(least, typical[0], greatest)

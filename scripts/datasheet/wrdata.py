@@ -61,9 +61,16 @@ def is_number(text):
 
 
 def range_runs(folder, name):
-    """The file NAME in each run folder under FOLDER/spec, by range (0 or 1)."""
+    """The file NAME in each run folder under FOLDER/spec, by range (0 or 1).
+
+    The plots show the corner's own temperature, so a run whose folder names
+    a temperature of its own (a row that takes the bench to -40 C, say) is
+    left out.
+    """
     runs = {}
     for path in sorted(Path(folder).glob(f"spec/*/*/{name}")):
+        if re.search(r"(^|_)temp_", path.parent.name):
+            continue
         match = re.search(r"full_range_([0-9.]+)", path.parent.name)
         if not match:
             raise DataError(f"{path}: run folder names no full_range")

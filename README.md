@@ -84,41 +84,36 @@ ranges is given.
 
 | figure | limit | result | where |
 |---|---|---|---|
-| VREF error, whole circuit from a ramp | +-10% | -0.49% at tt, -8.37% to +3.64% over the corners | function |
-| VREF at 27 C, every corner, 1.7 and 3.6 V | +-10% | -8.37% (ff_rwcs_lv, 1.7 V) to +3.44% | vref |
-| box TC at tt, 3.3 V | 80 ppm/C | 15.7 ppm/C (stretch goal 30 met) | tc |
-| box TC, every corner and supply | 150 ppm/C | 115 ppm/C (ff_hot, 3.6 V) | tc |
-| VREF mismatch at tt, 40 fixed seeds | sigma 3% | 1.35% (0.3 V), 1.19% (0.6 V) | vref |
-| line regulation, 1.7 to 3.6 V | 2 %/V | 0.102 %/V | line |
-| PSRR at 10 kHz | 30 dB | 35.3 dB (ss_cold, 0.6 V) | psrr |
-| supply current at tt, 3.3 V | 25 uA | 14.5 uA (17.2 uA at 125 C) | idd |
-| settling to 1% after a 10 us ramp | 100 us | 62.7 us (ss_cold, 0.3 V) | startup |
-| buffer phase margin, 2 to 20 pF | 45 deg | 60.3 deg (ff_hot, 20 pF) | stability |
-| load step, 10 uA for 2 us, back within 0.1% | 5 us (own row) | 3.87 us (ff_rwcs_lv) | loadstep |
-| load step droop | 150 mV (own row) | 83.7 mV (ff_rwcs_lv, 0.3 V), VREF never below 0.19 V | loadstep |
-| CTAT copy loop phase margin (schematic) | 45 deg | 52.8 deg (ff_rwcs_lv) | ctat_loop |
-| model against the whole circuit, -40 to 125 C | 1.5 mV | 0.064 mV (ff_hot) | model |
+| VREF error, whole circuit from a ramp | +-10% | -0.88% at tt, -8.57% to +3.46% over the corners | function |
+| VREF at 27 C, every corner, 1.7 and 3.6 V | +-10% | -8.68% (ff_rwcs_lv, 3.6 V) to +3.22% | vref |
+| box TC at tt, 3.3 V | 80 ppm/C | 13.3 ppm/C (stretch goal 30 met) | tc |
+| box TC, every corner and supply | 150 ppm/C | 109 ppm/C (ff_hot, 3.6 V) | tc |
+| VREF mismatch at tt, 40 fixed seeds | sigma 3% | 1.41% (0.3 V), 1.20% (0.6 V) | vref |
+| line regulation, 1.7 to 3.6 V | 2 %/V | 0.095 %/V | line |
+| PSRR at 10 kHz | 30 dB | 35.4 dB (ss_cold, 0.6 V) | psrr |
+| supply current at tt, 3.3 V | 25 uA | 14.7 uA (17.3 uA at 125 C) | idd |
+| settling to 1% after a 10 us ramp | 100 us | 34.4 us (ss_cold, 0.6 V) | startup |
+| settling after the ramp, ff_rwcs_lv at -40 C and 3.6 V | 100 us (own row) | 22.7 us | startup |
+| highest VREF after the ramp (AB6) | none (own row, recorded) | 0.946 V (ss_cold, 0.6 V range), 0.819 V at tt (0.3 V range) | startup |
+| buffer phase margin, 2 to 20 pF | 45 deg | 58.4 deg (ff_hot, 20 pF) | stability |
+| load step, 10 uA for 2 us, back within 0.1% | 5 us (own row) | 3.50 us (ff_rwcs_lv) | loadstep |
+| load step droop | 150 mV (own row) | 80.1 mV (ff_rwcs_lv, 0.6 V), VREF never below 0.19 V | loadstep |
+| CTAT copy loop phase margin (schematic) | 45 deg | 49.8 deg (ff_hot) | ctat_loop |
+| model against the whole circuit, -40 to 125 C | 1.5 mV | 0.058 mV (ff_hot) | model |
 
-The run took 16 min 42 s on 8 cores and ends in SIGNOFF PASS, with both
-planted faults caught. `make typ` prints 0.29855 V and 0.59707 V at 14.5 uA
-(tt). The corners of the specification's ranges that are not corners of the
-run were each run once with every block's shortest bench, with the class-A
-buffer of the first cut, and every figure met its limit there
-(doc/crossings.rst). The design review's runs and the project's own rows are
-in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
-
-The table predates the buffer's present output drive, a floating class-AB
-control between M5's gate and stage1 (C9 in doc/design_review.rst). Its
-predecessor, a capacitor from stage1 to M5's gate, let supply ripple onto M5
-above some 35 kHz. The buffer's rows were rerun one bench and corner at a time
-with `signoff sim` on the new drive (stability, loadstep, idd, psrr, startup,
-function and tc at their worst corners, vref and line at ff_rwcs_lv), and each
-of those figures meets its row. Some moved: the worst phase margin is 56.3 deg
-(ff_hot at 1.7 V, 20 pF), the load step recovers in 3.50 us with 80.1 mV of
-droop (ff_rwcs_lv), the supply current is 14.7 uA (17.3 uA at 125 C, tt), and
-VREF at ff_rwcs_lv and 1.7 V reads -8.57% in the 0.3 V range. The whole run,
-the other corners of vref and line, the mismatch seeds, the model fit and the
-datasheet have not been rerun on it.
+`make signoff` (signoff/core.toml, then signoff/lepcurve.toml) took 15 min 53 s
+on 8 cores, and both runs end in SIGNOFF PASS, with the planted faults caught.
+The buffer's output stage is class AB: a floating pair between M5's gate and
+stage1 drives both output devices (C9 and AB1 to AB6 in
+doc/design_review.rst), and RB with CB filters MC's gate from the core's
+pbias_c. At tt the function row reads 0.29737 V and 0.59589 V at 14.5 and
+14.7 uA (`make typ` runs the same bench). On the way up from the ramp VREF
+overshoots, because the buffer's bias comes up some microseconds after its
+input (AB6); no limit bounds it, and the row startup_peak records it. The
+corners of the specification's ranges that are not corners of the run were
+each run once with every block's shortest bench (doc/crossings.rst).
+The design review's runs and the project's own rows are in
+doc/design_review.rst, and the failures met on the way in doc/failures.rst.
 
 ### Noise and supply rejection
 
@@ -128,30 +123,31 @@ that it writes. The 0.1 to 10 Hz peak to peak is taken as 6.6 times the rms of
 that band. benches/psrr.sp sweeps the supply from 10 Hz to 10 MHz and gives the
 rejection at 10 kHz and the smallest rejection over the sweep. These figures
 have no limit. They are recorded as goals for the datasheet. The table below
-comes from `signoff run signoff/lepcurve.toml` (benches noise and psrr), with
-the core extracted (C only) and the mux and the capacitor-driven class-AB
-buffer on their schematics. With the floating class-AB drive the smallest
-rejection at ss_cold is 20.6 dB at 100 kHz in the 0.6 V range and 25.1 dB at
-126 kHz in the 0.3 V range, and 10 kHz reads 35.4 and
-41.3 dB (`signoff sim`, psrr, ss_cold). In the 0.6 V range the tap itself
-rejects 20.5 dB at 100 kHz. The tt columns were not rerun.
+comes from `make signoff` (benches noise and psrr of
+signoff/lepcurve.toml), with the core extracted (C only) and the mux and the
+buffer on their schematics.
 
 | figure | tt, 0.3 V | tt, 0.6 V | ss_cold, 0.3 V | ss_cold, 0.6 V |
 |---|---|---|---|---|
-| noise density at 1 kHz (nV/sqrt(Hz)) | 404 | 731 | 425 | 790 |
-| noise from 0.1 to 10 Hz, peak to peak (uV) | 177 | 323 | 186 | 348 |
-| noise from 10 Hz to 100 kHz, rms (uV) | 90.0 | 167 | 98.1 | 180 |
-| rhigh share of the 10 Hz to 100 kHz noise power | 22.0% | 20.8% | 19.6% | 17.8% |
-| PSRR at 10 kHz (dB) | 45.7 | 42.2 | 40.1 | 35.3 |
-| smallest PSRR from 10 Hz to 10 MHz (dB) | 17.7 at 2.0 MHz | 17.8 at 2.2 MHz | 14.2 at 1.4 MHz | 14.2 at 1.4 MHz |
+| noise density at 1 kHz (nV/sqrt(Hz)) | 415 | 737 | 434 | 795 |
+| noise from 0.1 to 10 Hz, peak to peak (uV) | 184 | 327 | 191 | 351 |
+| noise from 10 Hz to 100 kHz, rms (uV) | 91.3 | 168 | 99.3 | 181 |
+| rhigh share of the 10 Hz to 100 kHz noise power | 21.6% | 20.7% | 19.3% | 17.8% |
+| PSRR at 10 kHz (dB) | 44.4 | 38.5 | 41.3 | 35.4 |
+| smallest PSRR from 10 Hz to 10 MHz (dB) | 24.6 at 178 kHz | 19.9 at 158 kHz | 25.2 at 112 kHz | 20.7 at 100 kHz |
 
-The smallest rejection lies above the buffer's unity-gain frequency, where the
-loop gain has fallen below one. Before the buffer became class AB it was
-19.7 dB at 158 kHz (tt, 0.6 V range), so the new output stage moved it up in
-frequency and down by about 2 dB.
+Over all five corners the smallest rejection is 23.9 dB (0.3 V range) and
+19.6 dB (0.6 V range), both at ss_cold_hv, between 100 and 224 kHz. It lies
+where the buffer's loop gain has fallen near one, so the buffer passes what
+reaches its input: in the 0.6 V range the tap itself rejects about 20.5 dB at
+100 kHz (a scratch copy of the psrr deck at ss_cold with the tap probed,
+not kept). A capacitor from
+stage1 to M5's gate, the class-AB drive that came before the floating pair,
+let supply ripple onto M5 and gave 14.2 dB at 1.4 MHz at ss_cold
+(doc/failures.rst).
 
 In every one of these runs the largest contributor is M4 of the PTAT cell, the
-PMOS on the pbias side of the PTAT mirror (x75 in the extraction), with 18 to
+PMOS on the pbias side of the PTAT mirror (x75 in the extraction), with 17 to
 21% of the 10 Hz to 100 kHz noise power. The two units of the CTAT cell's Mp
 mirror (x224 and x74) follow with 8 to 11% each. The extracted core has flat
 device names, so the script prints each contributor's nets too. The 0.6 V
@@ -159,8 +155,9 @@ range is noisier than the 0.3 V range by about the ratio of its tap.
 
 The kit gives some fully-on MOS switches negative thermal noise, which would
 make .noise read low. The on switches of the mux (MN3 in the 0.6 V range, MN4
-in the 0.3 V range) read 3.6 and 3.5 uV rms from 10 Hz to 100 kHz at tt, both
-positive, and benches/noise.py refuses a spectrum with a negative or nan value.
+in the 0.3 V range) read 3.6 and 3.5 uV rms from 10 Hz to 100 kHz at tt in
+the same run, both positive, and benches/noise.py refuses a spectrum with a
+negative or nan value.
 
 ## Layout
 
@@ -205,16 +202,18 @@ netlists and runs function_typ again:
 
 | fault | slip | VREF error at tt (0.3 V, 0.6 V range) |
 |---|---|---|
-| mux_gates_swapped | range_p and range_n swapped on the gates of the mux's transmission gates, so RANGE selects the other tap | +99.0%, -50.2% |
-| buffer_pair_one_unit | the vfb side of the buffer's input pair typed out as one 20u/1u device instead of six | -25.8%, -13.1% |
+| mux_gates_swapped | range_p and range_n swapped on the gates of the mux's transmission gates, so RANGE selects the other tap | +98.6%, -50.4% |
+| buffer_pair_one_unit | the vfb side of the buffer's input pair typed out as one 20u/1u device instead of six | -26.2%, -13.4% |
 
 The second fault lies in the buffer, a block that the model bench fits, so
-the model follows it: its buffer offset at 27 C moves from +0.028 mV to
--75.9 mV in the 0.3 V range, and its VREF from 0.2985 V to 0.2226 V, while the
-model error stays at 0.042 mV (`signoff sim signoff/lepcurve.toml model
---corner tt` on a patched copy). Two other slips were tried, with the class-A
-buffer of the first cut, and no row catches them. M7 drawn ten times wider (5u) moves the box TC at tt from 15.4 to
-74.7 ppm/C, under the 80 ppm/C of tc_typ, and improves ff_hot (56.6 ppm/C),
+the model follows it: its buffer offset at 27 C moves from -1.15 mV to
+-77.2 mV in the 0.3 V range, and its VREF from 0.2974 V to 0.2213 V, while the
+model error stays at 0.050 mV (`signoff sim signoff/lepcurve.toml model
+--corner tt` on a patched copy; the unpatched figures are from `make
+signoff`). The VREF errors in the table are from the faults check of `make
+signoff`. Two other slips were tried, with the class-A buffer of the first
+cut, and no row catches them. M7 drawn ten times wider (5u) moves the box TC
+at tt from 15.4 to 74.7 ppm/C, under the 80 ppm/C of tc_typ, and improves ff_hot (56.6 ppm/C),
 while the model's M7 term at 125 C grows from 0.91 to 8.26 mV. The start-up's
 release device at 1.6u instead of 16u leaves VREF at tt unchanged.
 
@@ -226,7 +225,7 @@ release device at 1.6u instead of 16u leaves VREF at tt unchanged.
 | `make sweep VDD=1.7` | the benches at every corner with the supply set to VDD |
 | `make test` | pytest, then `signoff run` on each configuration in signoff/, `make model-check CORNER=ss`, then signoff/pending |
 | `make review` | design-review runs outside CI (slow ramp, supply dip, TC without M7, device stress) |
-| `make crossings` | every block's shortest bench at the eight crossings (review/crossings.toml), outside CI |
+| `make crossings` | every block's shortest bench at the nine crossings (review/crossings.toml), outside CI |
 | `make sizing` | the hand sizing of the core and buffer (scripts/sizing.py) |
 | `make layout` | the core's layout, build/layout/core.gds (and core.mag), from layout/core.tcl |
 | `make lvs` | Magic's extraction of the core, matched against the schematic, into build/extracted/core.spice |
