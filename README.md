@@ -257,9 +257,10 @@ seven benches at tt, two at a time.
 
 The test command is `make test`, which `.ci/run` calls after installing what it
 needs. In a clean clone on 8 cores with an empty HOME, the whole of `.ci/run`
-took 11 min 1 s. Most of it is signoff/lepcurve.toml, 219 simulations on the
-extracted core, where the ops started from a ramped transient and the tc sweeps
-that walk the supply down at every temperature take the longest.
+took 18 min 16 s. Most of it is signoff/lepcurve.toml, 241 run folders of
+ngspice decks on the extracted core (the planted faults' copies not counted),
+where the ops started from a ramped transient and the tc sweeps that walk the
+supply down at every temperature take the longest.
 
 ## Layout of the repository
 
