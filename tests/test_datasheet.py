@@ -247,6 +247,9 @@ def test_runs_at_a_temperature_of_their_own_left_out(tmp_path):
     runs = range_runs(tmp_path, "startup_curve.data")
     assert sorted(runs) == [0]
     assert runs[0].parent.name == "tt_full_range_0.0_vdd_3.3"
+    # the plots need both ranges, and the 0.6 V range's only run is at -40 C
+    with pytest.raises(DataError, match="no run of full_range=1"):
+        range_runs(tmp_path, "startup_curve.data", ranges=(0, 1))
 
 
 # the curve that tc.sp writes, on the linear stand-in: 1000 ppm/C about 0.6 V at 27 C

@@ -13,12 +13,10 @@ from wrdata import DataError, range_runs, read_wrdata
 
 
 def main(folder, name, target, start_us="290"):
-    runs = range_runs(folder, name)
+    runs = range_runs(folder, name, ranges=(0, 1))
     start = float(start_us) * 1e-6
     traces = {}
     for full_range in (0, 1):
-        if full_range not in runs:
-            raise DataError(f"no run of the {plotting.RANGES[full_range]}")
         data = read_wrdata(runs[full_range], ["time", "v(VREF)"])
         shown = [(time, vref) for time, vref in zip(data["time"], data["v(VREF)"]) if time >= start]
         if len(shown) < 2:

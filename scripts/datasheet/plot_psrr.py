@@ -8,13 +8,11 @@ from wrdata import DataError, range_runs, read_wrdata
 
 
 def main(folder, target):
-    runs = range_runs(folder, "psrr_curve.data")
+    runs = range_runs(folder, "psrr_curve.data", ranges=(0, 1))
     fig, axes = plotting.figure(height=2.8)
     axis = axes[0]
 
     for full_range in (0, 1):
-        if full_range not in runs:
-            raise DataError(f"no run of the {plotting.RANGES[full_range]}")
         data = read_wrdata(runs[full_range], ["frequency", "psrr_db"])
         axis.semilogx(data["frequency"], data["psrr_db"], color=plotting.COLOURS[full_range],
                       label=plotting.RANGES[full_range])

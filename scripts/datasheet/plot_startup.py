@@ -8,14 +8,12 @@ from wrdata import DataError, range_runs, read_wrdata
 
 
 def main(folder, target):
-    runs = range_runs(folder, "startup_curve.data")
+    runs = range_runs(folder, "startup_curve.data", ranges=(0, 1))
     fig, axes = plotting.figure(height=2.8)
     axis = axes[0]
 
     end = 0.0
     for full_range in (0, 1):
-        if full_range not in runs:
-            raise DataError(f"no run of the {plotting.RANGES[full_range]}")
         data = read_wrdata(runs[full_range], ["time", "v(VREF)"])
         time_us = [value * 1e6 for value in data["time"]]
         axis.plot(time_us, [value * 1e3 for value in data["v(VREF)"]],

@@ -8,12 +8,10 @@ from wrdata import DataError, range_runs, read_wrdata
 
 
 def main(folder, target):
-    runs = range_runs(folder, "line_curve.data")
+    runs = range_runs(folder, "line_curve.data", ranges=(0, 1))
     fig, axes = plotting.figure(rows=2, height=4.2)
 
     for axis, full_range in zip(axes, (0, 1)):
-        if full_range not in runs:
-            raise DataError(f"no run of the {plotting.RANGES[full_range]}")
         data = read_wrdata(runs[full_range], ["v-sweep", "v(VREF)"])
         axis.plot(data["v-sweep"], [value * 1e3 for value in data["v(VREF)"]],
                   color=plotting.COLOURS[full_range])

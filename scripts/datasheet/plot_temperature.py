@@ -8,15 +8,13 @@ from wrdata import DataError, range_runs, read_wrdata
 
 
 def main(with_m7, without_m7, target):
-    curves = {"with M7": range_runs(with_m7, "tc_curve.data"),
-              "without M7": range_runs(without_m7, "tc_curve.data")}
+    curves = {"with M7": range_runs(with_m7, "tc_curve.data", ranges=(0, 1)),
+              "without M7": range_runs(without_m7, "tc_curve.data", ranges=(0, 1))}
     fig, axes = plotting.figure(rows=2, height=4.2)
 
     for axis, full_range in zip(axes, (0, 1)):
         for label, style in (("with M7", "-"), ("without M7", "--")):
             runs = curves[label]
-            if full_range not in runs:
-                raise DataError(f"no {label} run of the {plotting.RANGES[full_range]}")
             data = read_wrdata(runs[full_range], ["temperature", "vref"])
             axis.plot(data["temperature"], [value * 1e3 for value in data["vref"]], style,
                       color=plotting.COLOURS[full_range], label=label)

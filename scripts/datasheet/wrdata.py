@@ -60,8 +60,9 @@ def is_number(text):
     return True
 
 
-def range_runs(folder, name):
+def range_runs(folder, name, ranges=()):
     """The file NAME in each run folder under FOLDER/spec, by range (0 or 1).
+    Each range in RANGES must have a run.
 
     The plots show the corner's own temperature, so a run whose folder names
     a temperature of its own (a row that takes the bench to -40 C, say) is
@@ -80,4 +81,7 @@ def range_runs(folder, name):
         runs[full_range] = path
     if not runs:
         raise DataError(f"{folder}: no run wrote {name}; run the bench with signoff sim first")
+    for full_range in ranges:
+        if full_range not in runs:
+            raise DataError(f"{folder}: no run of full_range={full_range} wrote {name}")
     return runs
