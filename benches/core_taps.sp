@@ -3,7 +3,11 @@ lepcurve core_taps: the core alone, its taps against 0.3 V and 0.6 V
 * the supply ramps up in 10 us through 1 ohm
 Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply VDD 1
-Xdut VDD 0 pbias_c tap_full tap_half core
+Xdut VDD 0 pbias_c tap_full tap_half pd_h pd_n core
+
+* running: the power-down shifter's outputs at their levels
+Rpd_h pd_h 0 1k
+Rpd_n pd_n VDD 1k
 
 * the mux's switches on the taps
 Ctap_full tap_full 0 5f

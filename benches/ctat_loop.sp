@@ -5,9 +5,14 @@ Vsupply supply 0 {vdd}
 Rsupply supply VDD 1
 Vrange range_drive 0 {vdd}
 Rrange range_drive RANGE 1k
-Xcore VDD 0 pbias_c tap_full tap_half vr2 vfb core_open
+Vdigital digital_supply 0 {vddd}
+Rdigital digital_supply VDDD 1
+Vpd pd_drive 0 0
+Rpd pd_drive PD 1k
+Xshift VDD 0 VDDD PD pd_h pd_n lshift
+Xcore VDD 0 pbias_c tap_full tap_half pd_h pd_n vr2 vfb core_open
 Xmux VDD 0 RANGE tap_full tap_half vin mux
-Xbuffer VDD 0 vin VREF VREF pbias_c buffer
+Xbuffer VDD 0 vin VREF VREF pbias_c pd_h pd_n buffer
 Cload VREF 0 10p
 Cw_vin vin 0 20f
 

@@ -8,7 +8,11 @@ Vsupply supply 0 dc {vdd} ac 1
 Rsupply supply VDD 1
 Erange range_drive 0 supply 0 {full_range}
 Rrange range_drive RANGE 1k
-Xdut VDD 0 RANGE VREF lepcurve
+Vdigital digital_supply 0 {vddd}
+Rdigital digital_supply VDDD 1
+Vpd pd_drive 0 0
+Rpd pd_drive PD 1k
+Xdut VDD 0 VDDD RANGE PD VREF lepcurve
 Cload VREF 0 10p
 
 .control

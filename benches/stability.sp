@@ -6,11 +6,16 @@ Vsupply supply 0 {vdd}
 Rsupply supply VDD 1
 Vrange range_drive 0 {full_range*vdd}
 Rrange range_drive RANGE 1k
+Vdigital digital_supply 0 {vddd}
+Rdigital digital_supply VDDD 1
+Vpd pd_drive 0 0
+Rpd pd_drive PD 1k
 
 * blocks
-Xcore VDD 0 pbias_c tap_full tap_half core
+Xshift VDD 0 VDDD PD pd_h pd_n lshift
+Xcore VDD 0 pbias_c tap_full tap_half pd_h pd_n core
 Xmux VDD 0 RANGE tap_full tap_half vin mux
-Xbuffer VDD 0 vin vfb VREF pbias_c buffer
+Xbuffer VDD 0 vin vfb VREF pbias_c pd_h pd_n buffer
 
 * The loop is opened at the feedback input. vfb is a MOS gate, so the series
 * source injects into an infinite impedance and the voltage ratio is exact.
@@ -21,6 +26,8 @@ Vprobe vfb VREF dc 0 ac 1
 Cload VREF 0 {cload}
 Cwire_vin vin 0 20f
 Cwire_vref VREF 0 20f
+Cwire_pd_h pd_h 0 20f
+Cwire_pd_n pd_n 0 20f
 
 .control
 save v(VREF) v(vfb) v(tap_full) i(Vsupply)

@@ -5,7 +5,11 @@ Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply VDD 1
 Vrange range_drive 0 pwl(0 0 10u {full_range*vdd})
 Rrange range_drive RANGE 1k
-Xdut VDD 0 RANGE VREF lepcurve
+Vdigital digital_supply 0 pwl(0 0 10u {vddd})
+Rdigital digital_supply VDDD 1
+Vpd pd_drive 0 0
+Rpd pd_drive PD 1k
+Xdut VDD 0 VDDD RANGE PD VREF lepcurve
 Cload VREF 0 10p
 Vnominal nominal_level 0 {0.3*(1+full_range)}
 

@@ -10,6 +10,8 @@ C {iopin.sym} 0 -540 0 0 {name=p3 lab=pbias}
 C {iopin.sym} 0 -510 0 0 {name=p4 lab=pcas}
 C {iopin.sym} 0 -480 0 0 {name=p5 lab=pbias_c}
 C {iopin.sym} 0 -450 0 0 {name=p6 lab=vg_tap}
+C {ipin.sym} 0 -420 0 0 {name=p7 lab=pd_h}
+C {ipin.sym} 0 -390 0 0 {name=p8 lab=pd_n}
 T {M0 and its feed} 200 -640 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=Mf0 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l1 lab=VDD}
@@ -87,3 +89,17 @@ C {lab_pin.sym} 1520 -80 0 0 {name=l45 lab=vg_tap,r2b[20:0]}
 C {lab_pin.sym} 1520 -20 0 0 {name=l46 lab=r2b[20:0],VSS}
 T {R2 = 40 units (734 k). vg_tap sits 22 units up,
 so M7's gate is 0.55 VG and follows the NMOS threshold} 1560 -100 0 0 0.2 0.2 {}
+T {power-down} 2400 -640 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -400 0 0 {name=Mpdc l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -430 0 1 {name=l47 lab=VDD}
+C {lab_pin.sym} 2380 -400 0 0 {name=l48 lab=pd_n}
+C {lab_pin.sym} 2420 -400 0 1 {name=l49 lab=VDD}
+C {lab_pin.sym} 2420 -370 0 1 {name=l50 lab=pbias_c}
+T {CTAT mirror gates to VDD} 2460 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -100 0 0 {name=Mpdn l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -130 0 1 {name=l51 lab=nd}
+C {lab_pin.sym} 2380 -100 0 0 {name=l52 lab=pd_h}
+C {lab_pin.sym} 2420 -100 0 1 {name=l53 lab=VSS}
+C {lab_pin.sym} 2420 -70 0 1 {name=l54 lab=VSS}
+T {empties Cc: otherwise nd stays near 0.85 V
+and Minv keeps drawing for as long as Cc holds it} 2460 -130 0 0 0.2 0.2 {}

@@ -9,6 +9,8 @@ C {iopin.sym} 0 -570 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 0 -540 0 0 {name=p3 lab=pbias}
 C {iopin.sym} 0 -510 0 0 {name=p4 lab=pcas}
 C {iopin.sym} 0 -480 0 0 {name=p5 lab=ngate}
+C {ipin.sym} 0 -450 0 0 {name=p6 lab=pd_h}
+C {ipin.sym} 0 -420 0 0 {name=p7 lab=pd_n}
 T {PTAT loop} 200 -640 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=M3 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l1 lab=VDD}
@@ -94,3 +96,26 @@ C {lab_pin.sym} 1420 -70 0 1 {name=l50 lab=VSS}
 T {weak diode puts ncas 0.19 V above
 Mc1's VGS at tt. A wider one brings d1 lower,
 and V(R1) then follows VDD (0.6% at ss_cold)} 1460 -130 0 0 0.2 0.2 {}
+T {supply steps and power-down} 1800 -640 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -500 0 0 {name=Cpb model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -530 0 0 {name=l51 lab=pbias}
+C {lab_pin.sym} 1800 -470 0 0 {name=l52 lab=VDD}
+T {1 pF to VDD: pbias and pcas must follow a fast supply fall.
+With the gate lines held only by their load to VSS the cascodes
+shut and the loop fell to its zero state (3.6 to 1.7 V in 1 us)} 1840 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -350 0 0 {name=Cpc model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -380 0 0 {name=l53 lab=pcas}
+C {lab_pin.sym} 1800 -320 0 0 {name=l54 lab=VDD}
+T {1 pF to VDD} 1840 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -150 0 0 {name=Mpdb l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -180 0 1 {name=l55 lab=VDD}
+C {lab_pin.sym} 1780 -150 0 0 {name=l56 lab=pd_n}
+C {lab_pin.sym} 1820 -150 0 1 {name=l57 lab=VDD}
+C {lab_pin.sym} 1820 -120 0 1 {name=l58 lab=pbias}
+T {power-down: mirror gates to VDD} 1860 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=Mpdg l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l59 lab=ngate}
+C {lab_pin.sym} 1780 0 0 0 {name=l60 lab=pd_h}
+C {lab_pin.sym} 1820 0 0 1 {name=l61 lab=VSS}
+C {lab_pin.sym} 1820 30 0 1 {name=l62 lab=VSS}
+T {power-down: PTAT pair off} 1860 -30 0 0 0.2 0.2 {}

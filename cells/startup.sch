@@ -10,6 +10,7 @@ C {iopin.sym} 0 -540 0 0 {name=p3 lab=ngate}
 C {iopin.sym} 0 -510 0 0 {name=p4 lab=pbias}
 C {iopin.sym} 0 -480 0 0 {name=p5 lab=pcas}
 C {iopin.sym} 0 -450 0 0 {name=p6 lab=pbias_c}
+C {ipin.sym} 0 -420 0 0 {name=p7 lab=pd_h}
 T {output-leg current sense} 200 -640 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=Msc l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l1 lab=VDD}
@@ -38,13 +39,14 @@ T {8x the sense diode: sinks 9 to 300 times
 the pull-up once running} 660 -230 0 0 0.2 0.2 {}
 T {release and injector} 800 -640 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=Mpu[3:0] l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -430 0 1 {name=l17 lab=VDD,pu[2:0]}
-C {lab_pin.sym} 580 -400 0 0 {name=l18 lab=ngate}
+C {lab_pin.sym} 620 -430 0 1 {name=l17 lab=top,pu[2:0]}
+C {lab_pin.sym} 580 -400 0 0 {name=l18 lab=pu_gate}
 C {lab_pin.sym} 620 -400 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 620 -370 0 1 {name=l20 lab=pu[2:0],sg}
 T {weak pull-up, four 0.5u/40u in series: 0.21 uA standing at tt,
 release ratio 9 or more at every corner and crossing. Its gate
-on ngate turns it fully on in the zero state} 660 -430 0 0 0.2 0.2 {}
+sits on a node of its own, because 80 um2 of PMOS gate on ngate
+coupled a 1.9 V supply fall into ngate and shut the PTAT loop} 660 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -200 0 0 {name=Minj l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 1 {name=l21 lab=pbias}
 C {lab_pin.sym} 980 -200 0 0 {name=l22 lab=sg}
@@ -61,3 +63,28 @@ C {lab_pin.sym} 1320 -200 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1320 -170 0 1 {name=l32 lab=VSS}
 T {pulls pcas down too: with ngate low its own
 bias is off and the cascodes would stay shut at ss, 1.7 V} 1360 -230 0 0 0.2 0.2 {}
+T {pull-up gate and power-down} 1600 -640 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -400 0 0 {name=Mgb l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -430 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 1580 -400 0 0 {name=l34 lab=pbias}
+C {lab_pin.sym} 1620 -400 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 1620 -370 0 1 {name=l36 lab=pu_gate}
+T {one PTAT unit: pu_gate is 0 V in the zero state} 1660 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -200 0 0 {name=Mgd l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -230 0 1 {name=l37 lab=pu_gate}
+C {lab_pin.sym} 1580 -200 0 0 {name=l38 lab=pu_gate}
+C {lab_pin.sym} 1620 -200 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 1620 -170 0 1 {name=l40 lab=VSS}
+T {weak diode, pu_gate near 0.6 V running} 1660 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -400 0 0 {name=Mpue l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -430 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 2080 -400 0 0 {name=l42 lab=pd_h}
+C {lab_pin.sym} 2120 -400 0 1 {name=l43 lab=VDD}
+C {lab_pin.sym} 2120 -370 0 1 {name=l44 lab=top}
+T {opens the pull-up stack in power-down} 2160 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -200 0 0 {name=Mpds l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -230 0 1 {name=l45 lab=sg}
+C {lab_pin.sym} 2080 -200 0 0 {name=l46 lab=pd_h}
+C {lab_pin.sym} 2120 -200 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 2120 -170 0 1 {name=l48 lab=VSS}
+T {injector off in power-down} 2160 -230 0 0 0.2 0.2 {}

@@ -1,11 +1,14 @@
-* lepcurve: core, range mux and output buffer
+* lepcurve: power-down shifter, core, range mux and output buffer
 
-.subckt lepcurve VDD VSS RANGE VREF
-Xcore VDD VSS pbias_c tap_full tap_half core
+.subckt lepcurve VDD VSS VDDD RANGE PD VREF
+Xshift VDD VSS VDDD PD pd_h pd_n lshift
+Xcore VDD VSS pbias_c tap_full tap_half pd_h pd_n core
 Xmux VDD VSS RANGE tap_full tap_half vin mux
-Xbuffer VDD VSS vin VREF VREF pbias_c buffer
+Xbuffer VDD VSS vin VREF VREF pbias_c pd_h pd_n buffer
 
 * wire loads between cells
 Cw_vin vin VSS 20f
 Cw_vref VREF VSS 20f
+Cw_pd_h pd_h VSS 20f
+Cw_pd_n pd_n VSS 20f
 .ends lepcurve
