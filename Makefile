@@ -9,7 +9,7 @@ CELLS := ptat ctat outleg startup mux buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/lepcurve.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function vref tc line psrr noise loadstep idd startup stability
+BENCHES := function vref tc line psrr noise loadstep idd startup stability supply_step powerdown
 CORNERS := tt ss_cold ff_hot
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -21,6 +21,10 @@ space := $(empty) $(empty)
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CELLS := ptat ctat outleg startup
+
+# what a simulation of the whole circuit reads: the cells' netlists, and the
+# core's layout with its schematic for the extraction
+WHOLE := netlists build/layout/core.gds build/core/core.spice
 
 .PHONY: all netlists typ sweep test pytest signoff pending sizing rules review crossings layout lvs layout-png model-check datasheet clean
 
@@ -35,10 +39,10 @@ build/xschem/%.spice: cells/%.sch xschemrc
 		--tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is missing or empty"; exit 1; }
 
-typ: netlists
+typ: $(WHOLE)
 	signoff sim $(CONFIG) function --corner tt
 
-sweep: netlists
+sweep: $(WHOLE)
 	@for corner in $(CORNERS); do for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $$corner --at vdd=$(VDD) || exit 1; \
 	done; done
@@ -53,7 +57,7 @@ rules: build/layout/core.gds
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists build/layout/core.gds build/core/core.spice
+signoff: $(WHOLE)
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
@@ -65,7 +69,7 @@ test: pytest rules signoff
 	$(MAKE) pending
 
 # design-review runs too long for CI, recorded in doc/design_review.rst
-review: netlists build/derived/without_m7_extracted.spice
+review: $(WHOLE) build/derived/without_m7_extracted.spice
 	@mkdir -p build/review
 	for range in 0 1; do \
 		signoff sim $(CONFIG) tc --corner tt --at full_range=$$range; \
@@ -82,8 +86,9 @@ review: netlists build/derived/without_m7_extracted.spice
 
 # each block's shortest bench once at the crossings, outside CI (doc/crossings.rst)
 CROSSINGS := ss_cold_hv,ff_rwcs_lv,ff_hot_lv,ss_hot_lv,ff_cold_hv,ss_rbcs_lv,ss_rbcs_hv,ff_rwcs_hv,ff_rwcs_cold_hv
-CROSSING_BENCHES := function vref tc line psrr idd startup stability loadstep ctat_loop ptat headroom
-crossings: netlists build/layout/core.gds build/core/core.spice build/derived/ctat_open.spice
+CROSSING_BENCHES := function vref tc line psrr idd startup stability loadstep ctat_loop ptat headroom \
+	supply_step supply_swing powerdown modes
+crossings: $(WHOLE)
 	@mkdir -p build/review
 	for bench in $(CROSSING_BENCHES); do \
 		signoff sim review/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/review/crossings.$$bench; \
@@ -124,7 +129,7 @@ MODEL_CORNER := $(or $(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(COR
 MODEL_RUN := build/model/$(MODEL_CORNER)
 MODEL_SOURCES := model/lepcurve_model.sv model/lepcurve_model_tb.sv
 
-model-check: netlists build/layout/core.gds build/core/core.spice
+model-check: $(WHOLE)
 	@rm -rf $(MODEL_RUN)
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --out $(MODEL_RUN)/fit
 	cp $(MODEL_RUN)/fit/spec/model/$(MODEL_CORNER)/lepcurve_coefficients.svh $(MODEL_RUN)/

@@ -64,11 +64,13 @@ def blocks_deck(includes):
     lines = ["lepcurve model fit: core and buffer blocks against temperature and supply", *includes,
              "Vsupply supply 0 {vdd}",
              "Rsupply supply VDD 1",
-             "Xcore VDD 0 pbias_c tap_full tap_half core",
+             "Rpd_h pd_h 0 1k",
+             "Rpd_n pd_n VDD 1k",
+             "Xcore VDD 0 pbias_c tap_full tap_half pd_h pd_n core",
              "Vhalf in_half 0 0.3",
              "Vfull in_full 0 0.6",
-             "Xbuffer_half VDD 0 in_half out_half out_half pbias_c buffer",
-             "Xbuffer_full VDD 0 in_full out_full out_full pbias_c buffer",
+             "Xbuffer_half VDD 0 in_half out_half out_half pbias_c pd_h pd_n buffer",
+             "Xbuffer_full VDD 0 in_full out_full out_full pbias_c pd_h pd_n buffer",
              "Cload_half out_half 0 10p",
              "Cload_full out_full 0 10p",
              "Btemp temp_probe 0 v=temper",
@@ -82,12 +84,15 @@ def blocks_deck(includes):
 def whole_deck(includes, vdd):
     """Both ranges of the whole circuit, walked from 3.6 V to the corner's supply at each temperature."""
     lines = ["lepcurve model check: whole circuit at -40, 27, 85 and 125 C", *includes,
-             "Vsupply supply 0 {vdd}"]
+             "Vsupply supply 0 {vdd}",
+             "Vdigital digital_supply 0 {vddd}"]
     for name, level in (("half", "0"), ("full", "supply")):
         lines += [f"Vmeter_{name} supply vdd_{name} 0",
                   f"Rsupply_{name} vdd_{name} VDD_{name} 1",
                   f"Rrange_{name} {level} RANGE_{name} 1k",
-                  f"X{name} VDD_{name} 0 RANGE_{name} vref_{name} lepcurve",
+                  f"Rdigital_{name} digital_supply VDDD_{name} 1",
+                  f"Rpd_{name} 0 PD_{name} 1k",
+                  f"X{name} VDD_{name} 0 VDDD_{name} RANGE_{name} PD_{name} vref_{name} lepcurve",
                   f"Cload_{name} vref_{name} 0 10p"]
     lines += ["Btemp temp_probe 0 v=temper", "", ".control", "save " + " ".join(WHOLE_VECTORS)]
     bottom = min(SUPPLY_TOP, vdd)
@@ -104,15 +109,20 @@ def ramp_deck(includes):
     lines = ["lepcurve model fit: start-up of the blocks and of the whole circuit", *includes,
              "Vsupply supply 0 pwl(0 0 10u {vdd})",
              "Rsupply supply block_vdd 1",
-             "Xcore block_vdd 0 pbias_c tap_full tap_half core",
-             "Xbuffer_half block_vdd 0 tap_half out_half out_half pbias_c buffer",
-             "Xbuffer_full block_vdd 0 tap_full out_full out_full pbias_c buffer",
+             "Vdigital digital_supply 0 pwl(0 0 10u {vddd})",
+             "Rpd_h pd_h 0 1k",
+             "Rpd_n pd_n block_vdd 1k",
+             "Xcore block_vdd 0 pbias_c tap_full tap_half pd_h pd_n core",
+             "Xbuffer_half block_vdd 0 tap_half out_half out_half pbias_c pd_h pd_n buffer",
+             "Xbuffer_full block_vdd 0 tap_full out_full out_full pbias_c pd_h pd_n buffer",
              "Cload_half out_half 0 10p",
              "Cload_full out_full 0 10p"]
     for name, level in (("half", "0"), ("full", "supply")):
         lines += [f"Rsupply_{name} supply VDD_{name} 1",
                   f"Rrange_{name} {level} RANGE_{name} 1k",
-                  f"X{name} VDD_{name} 0 RANGE_{name} vref_{name} lepcurve",
+                  f"Rdigital_{name} digital_supply VDDD_{name} 1",
+                  f"Rpd_{name} 0 PD_{name} 1k",
+                  f"X{name} VDD_{name} 0 VDDD_{name} RANGE_{name} PD_{name} vref_{name} lepcurve",
                   f"Cwhole_{name} vref_{name} 0 10p"]
     lines += ["", ".control", "save " + " ".join(RAMP_VECTORS),
               f"tran 0.2u {RAMP_STOP * 1e6:g}u 0 0.1u",

@@ -14,7 +14,7 @@ KIT_PASSIVES = {"rhigh", "rppd", "rsil", "cap_cmim", "cap_rfcmim"}
 GROUND = {"0", "gnd"}
 TOP = "lepcurve"
 TOP_INSTANCE = "xdut"
-TOP_NETS = ("vdd", "0", "range", "vref")
+TOP_NETS = ("vdd", "0", "vddd", "range", "pd", "vref")
 RANGE_INVERTERS = ("xmux.xmp1", "xmux.xmn1", "xmux.xmp2", "xmux.xmn2")
 PAIRS = {"vgs": ("gate", "source"), "vgd": ("gate", "drain"), "vds": ("drain", "source")}
 MAX_DEPTH = 20
@@ -229,7 +229,11 @@ def write_deck(folder, header, netlist, levels, devices):
              "Rsupply supply VDD 1",
              f"Vrange range_drive 0 pwl(0 0 {RAMP:g} {{full_range*vdd}})",
              "Rrange range_drive RANGE 1k",
-             f"{TOP_INSTANCE} VDD 0 RANGE VREF {TOP}",
+             f"Vdigital digital_supply 0 pwl(0 0 {RAMP:g} {{vddd}})",
+             "Rdigital digital_supply VDDD 1",
+             "Vpd pd_drive 0 0",
+             "Rpd pd_drive PD 1k",
+             f"{TOP_INSTANCE} VDD 0 VDDD RANGE PD VREF {TOP}",
              "Cload VREF 0 10p",
              ".save i(Vsupply) v(VREF)",
              *(f".save v({node})" for node in nodes),

@@ -16,6 +16,10 @@ SETTLE_SPAN = 2e-6
 SMALL_BAND = 1e-3
 LARGE_BAND = 1e-2
 BLIND = 2e-6
+OFF_LEVEL = 10e-3
+# currents are averaged over the last part of a plateau, after its nodes have settled
+CURRENT_SHARE = 0.4
+MODE_CASES = ("held", "pulse", "range", "vddd")
 
 
 class TransientError(Exception):
@@ -91,13 +95,28 @@ def extreme(time, values, start, stop, reference):
     return max(inside)
 
 
-def windows(time, drive, count):
-    """The edges after the supply's own ramp, each with the time until the next one."""
-    found = edges(time, drive)[1:]
+def windows(time, drive, count, ramp=True):
+    """The edges of DRIVE, after its ramp up with the supply where it has one,
+    each with the time until the next edge."""
+    found = edges(time, drive)[1 if ramp else 0:]
     if len(found) != count:
-        raise TransientError(f"expected {count} edges after the ramp, found {len(found)}")
+        raise TransientError(f"expected {count} edges{' after the ramp' if ramp else ''}, found {len(found)}")
     ends = [edge.start for edge in found[1:]] + [time[-1]]
     return list(zip(found, ends))
+
+
+def falling_below(time, values, start, stop, level):
+    """Time from START until VALUES stay below LEVEL, up to STOP."""
+    last = None
+    for k in range(len(time)):
+        if start <= time[k] <= stop and values[k] >= level:
+            last = k
+    if last is None:
+        return 0.0
+    if last + 1 >= len(time) or time[last + 1] > stop:
+        raise TransientError(f"never below {level * 1e3:.3g} mV by {stop * 1e6:.3g} us")
+    above, below = values[last] - level, values[last + 1] - level
+    return time[last] + above / (above - below) * (time[last + 1] - time[last]) - start
 
 
 def step_figures(columns):
@@ -130,9 +149,52 @@ def swing_figures(columns):
             "tap_least_pct": least * 100}
 
 
+def powerdown_figures(columns):
+    """PD raised while running and released: VREF below 10 mV, VREF back within
+    1%, and the supply currents at the end of each plateau."""
+    time, vref = columns["time"], columns["v(vref)"]
+    (enter, released), (leave, end) = windows(time, columns["v(pd_drive)"], 2, ramp=False)
+    if enter.after < enter.before or leave.after > leave.before:
+        raise TransientError("PD does not rise and then fall")
+    final = mean(time, vref, end - SETTLE_SPAN, end)
+
+    def current(name, start, stop):
+        return -mean(time, columns[name], stop - CURRENT_SHARE * (stop - start), stop)
+
+    running_start = 0.6 * enter.start
+    digital = max(abs(current("i(vdigital)", running_start, enter.start)),
+                  abs(current("i(vdigital)", enter.stop, leave.start)))
+    return {"pd_off_us": falling_below(time, vref, enter.start, released, OFF_LEVEL) * 1e6,
+            "wake_up_us": recovery(time, vref, leave.start, end, final, LARGE_BAND) * 1e6,
+            "pd_current_na": current("i(vsupply)", enter.stop, leave.start) * 1e9,
+            "pd_vddd_current_na": digital * 1e9,
+            "run_current_ua": current("i(vsupply)", running_start, enter.start) * 1e6}
+
+
+def modes_figures(columns):
+    """Each release of PD: after the ramp with PD high, after a short pulse, after
+    a range change in power-down, and with VDDD removed while PD is high. The
+    time back within 1% of the level that follows, and the highest VREF over it."""
+    time, vref = columns["time"], columns["v(vref)"]
+    releases = [(edge, end) for edge, end in windows(time, columns["v(pd_drive)"], 7)
+                if edge.after < edge.before]
+    if len(releases) != len(MODE_CASES):
+        raise TransientError(f"expected {len(MODE_CASES)} releases of PD, found {len(releases)}")
+    figures = {}
+    peak = 0.0
+    for case, (edge, end) in zip(MODE_CASES, releases):
+        final = mean(time, vref, end - SETTLE_SPAN, end)
+        figures[f"{case}_recover_us"] = recovery(time, vref, edge.start, end, final, LARGE_BAND) * 1e6
+        peak = max(peak, max(v for t, v in zip(time, vref) if edge.start <= t <= end) / final - 1)
+    figures["modes_peak_pct"] = peak * 100
+    return figures
+
+
 BENCHES = {
     "step": (step_figures, ("v(supply)", "v(vref)")),
     "swing": (swing_figures, ("v(supply)", "v(vref)", "v(xdut.tap_full)")),
+    "powerdown": (powerdown_figures, ("v(pd_drive)", "v(vref)", "i(vsupply)", "i(vdigital)")),
+    "modes": (modes_figures, ("v(pd_drive)", "v(vref)")),
 }
 
 

@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-DEFAULTS = dict(vdd=3.3, full_range=1, cload="10p", slope_ppm=0, bow=0, t_vertex=27, line_pct=0,
+DEFAULTS = dict(vdd=3.3, vddd=1.2, full_range=1, cload="10p", slope_ppm=0, bow=0, t_vertex=27, line_pct=0,
                 r1_pct=0, hot_off=0, level=1, tau="5u", start=0, on=1, sign=1,
                 supply_gain=0.01, range_gain=0, tap_gain=0.005, pole_hz=1e9, ramp_shift=0)
 

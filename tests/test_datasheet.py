@@ -270,7 +270,7 @@ def test_tc_twin_differs_only_in_netlist():
     assert len(tc) == len(twin)
     changed = [(a, b) for a, b in zip(tc, twin) if a != b]
     assert [b for _, b in changed[1:]] == [".include build/derived/without_m7_extracted.spice",
-                                           "Xdut VDD 0 RANGE VREF lepcurve_without_m7"]
+                                           "Xdut VDD 0 VDDD RANGE PD VREF lepcurve_without_m7"]
 
 
 # M7 out of the extracted core

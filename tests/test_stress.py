@@ -19,6 +19,7 @@ spec.loader.exec_module(stress)
 # Stand-in MOS devices are resistors, so any node voltage the netlist sets is what the bench reads.
 HEADER = """* stand-in header
 .param vdd=3.0
+.param vddd=1.2
 .param full_range=1
 .subckt sg13_hv_nmos d g s b w=1u l=1u
 Rds d s 1g
@@ -36,7 +37,7 @@ Rgs g s 1g
 #   xmc              VGS and VDS 2.4 during the hold, 0.3 at the end
 #   xmux.xmp1        VGS 3.0, VGD 0,   VDS 3.0 (a RANGE inverter device)
 STANDIN = """* stand-in lepcurve
-.subckt lepcurve VDD VSS RANGE VREF
+.subckt lepcurve VDD VSS VDDD RANGE PD VREF
 Rload VDD VSS 300k
 Rref VREF VSS 1meg
 Eref VREF VSS VDD VSS 0.2
@@ -153,7 +154,7 @@ def test_missing_full_range_fails(tmp_path):
     ("XMA d g s VSS sg13_hv_nmos", "XMA d g sg13_hv_nmos", "2 terminals"),
     ("Xinner VDD VSS inner", "Xinner VDD inner", "1 nets to inner"),
     ("XMP1 VSS VSS VDD VDD", "XMP9 VSS VSS VDD VDD", "RANGE inverter devices not found"),
-    (".subckt lepcurve VDD VSS RANGE VREF", ".subckt lepcurve VDD VSS RANGE", "3 ports"),
+    (".subckt lepcurve VDD VSS VDDD RANGE PD VREF", ".subckt lepcurve VDD VSS VDDD RANGE PD", "5 ports"),
 ])
 def test_garbled_netlist_fails(tmp_path, old, new, message):
     assert old in STANDIN
@@ -169,7 +170,7 @@ def test_netlist_that_is_not_spice_fails(tmp_path):
 
 # flattening and picking without a simulator
 
-TWO = """.subckt lepcurve VDD VSS RANGE VREF
+TWO = """.subckt lepcurve VDD VSS VDDD RANGE PD VREF
 {first}
 {second}
 .ends
@@ -216,7 +217,7 @@ def test_netlist_cell_replaces_level_copy():
 
 
 def test_continuation_lines_and_comments():
-    netlist = """.subckt lepcurve VDD VSS RANGE VREF
+    netlist = """.subckt lepcurve VDD VSS VDDD RANGE PD VREF
 * a comment
 XM1 a ; inline comment
 + b VSS

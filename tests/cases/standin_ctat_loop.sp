@@ -1,7 +1,7 @@
 * Stand-ins for the opened core, mux and buffer. The loop's driver has a
 * 100 kohm output resistance and its load 100 kohm to ground, so the true loop
 * gain is half the source's: a0/2 with poles at 100 Hz and 1 MHz.
-.subckt core_open VDD VSS pbias_c tap_full tap_half vr2 vfb
+.subckt core_open VDD VSS pbias_c tap_full tap_half pd_h pd_n vr2 vfb
 Egain n1 VSS vfb VSS {-sign*1e4}
 R1 n1 n2 1k
 C1 n2 VSS 1.5915494e-6
@@ -18,6 +18,10 @@ Rpbias pbias_c VSS 1meg
 .subckt mux VDD VSS RANGE tap_full tap_half vin
 Rsel tap_full vin 1
 .ends mux
-.subckt buffer VDD VSS vin vfb VREF pbias_c
+.subckt buffer VDD VSS vin vfb VREF pbias_c pd_h pd_n
 Eout VREF VSS vin VSS 1
 .ends buffer
+.subckt lshift VDD VSS VDDD in out out_n
+Rout out VSS 1meg
+Rout_n out_n VDD 1meg
+.ends lshift

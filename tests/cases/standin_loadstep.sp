@@ -1,7 +1,7 @@
 * Stand-in for lepcurve for the load-step bench. VREF is 0.6 V times level
 * behind rout, plus a kick after each load edge of the bench (kick1 to kick4,
 * decaying with tau1 to tau4) and a slow drift in V/s.
-.subckt lepcurve VDD VSS RANGE VREF
+.subckt lepcurve VDD VSS VDDD RANGE PD VREF
 Bvref inner VSS v=0.6*level+drift*time
 + -kick1*(time > 300u ? exp(-(time-300u)/tau1) : 0)
 + +kick2*(time > 302u ? exp(-(time-302u)/tau2) : 0)

@@ -1,7 +1,7 @@
 * Stand-in for lepcurve whose supply gain into VREF is supply_gain times a
 * parallel tank at tank_hz, fed through a resistor equal to the tank's own,
 * so the gain is supply_gain/2 at tank_hz and falls off on either side.
-.subckt lepcurve VDD VSS RANGE VREF
+.subckt lepcurve VDD VSS VDDD RANGE PD VREF
 Bsum sum VSS v=supply_gain*v(VDD)
 Rfeed sum tank 10k
 Rtank tank VSS 10k

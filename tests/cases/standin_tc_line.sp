@@ -8,7 +8,7 @@
 * flat, with the net name that the extracted core gives xptat/s2
 Bs2 xptat_s2 0 v=0.054*(1+r1_pct*0.01*(v(VDD)-1.7))
 .ends core_standin
-.subckt lepcurve VDD VSS RANGE VREF
+.subckt lepcurve VDD VSS VDDD RANGE PD VREF
 Bvref VREF VSS v=level*0.6*(1+slope_ppm*1e-6*(temper-27)+line_pct*0.01*(v(VDD)-1.7))+bow*(temper-t_vertex)^2+ramp_shift*(v(VDD)-v(slow))
 Rslow VDD slow 1meg
 Cslow slow VSS 1n
