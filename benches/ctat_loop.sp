@@ -11,7 +11,8 @@ Vpd pd_drive 0 0
 Rpd pd_drive PD 1k
 Xshift VDD 0 VDDD PD pd_h pd_n lshift
 Xcore VDD 0 pbias_c tap_full tap_half pd_h pd_n vr2 vfb core_open
-Xmux VDD 0 RANGE tap_full tap_half vin mux
+Xmux VDD 0 RANGE tap_full tap_half vtap mux
+Xfilter VDD 0 vtap vin pbias_c pd_h filter
 Xbuffer VDD 0 vin VREF VREF pbias_c pd_h pd_n buffer
 Cload VREF 0 10p
 Cw_vin vin 0 20f

@@ -14,7 +14,8 @@ Rpd pd_drive PD 1k
 * blocks
 Xshift VDD 0 VDDD PD pd_h pd_n lshift
 Xcore VDD 0 pbias_c tap_full tap_half pd_h pd_n core
-Xmux VDD 0 RANGE tap_full tap_half vin mux
+Xmux VDD 0 RANGE tap_full tap_half vtap mux
+Xfilter VDD 0 vtap vin pbias_c pd_h filter
 Xbuffer VDD 0 vin vfb VREF pbias_c pd_h pd_n buffer
 
 * The loop is opened at the feedback input. vfb is a MOS gate, so the series

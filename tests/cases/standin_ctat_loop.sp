@@ -25,3 +25,6 @@ Eout VREF VSS vin VSS 1
 Rout out VSS 1meg
 Rout_n out_n VDD 1meg
 .ends lshift
+.subckt filter VDD VSS vtap vin pbias_c pd_h
+Rpass vtap vin 1
+.ends filter
