@@ -362,3 +362,48 @@ found two runs of each range and stopped. The plot scripts now leave out runs
 whose folder names a temperature of their own, and
 tests/test_datasheet.py::test_runs_at_a_temperature_of_their_own_left_out
 holds them to it.
+
+Core lost on a fast supply fall
+-------------------------------
+With the supply falling from 3.6 V to 1.7 V in 1 us, the core fell to its
+zero-current state and the tap sat at 20 to 50 mV for tens of microseconds
+(T1 in design_review.rst). Two things let go at once. The gate lines pbias
+and pcas had their capacitance mostly to VSS, so they lagged the supply, and
+at 1.7 V pcas was left 0.43 V too high, which shut every cascode. The start-up
+pull-up (four 0.5u/40u PMOS, 80 um2 of gate) sat on ngate, and its gate
+capacitance to the channel coupled the fall into ngate, which dropped by
+0.18 V and took the PTAT current down by two decades. Scratch runs of a
+supply-swing deck on the schematic core (tt and ss_cold, not kept) showed
+each step. Caps of 1 pF and 3 pF from pbias and pcas to VDD alone left the
+tap sagging to 0.29 V at ss_cold for 40 us, a longer Mb2 (0.5u/10u) did not
+help, and moving the pull-up's gates to ncas coupled the fall into the NMOS
+cascodes instead, so pcas ran away to 0 V. The pull-up now has its gate on a
+node of its own (pu_gate, a diode fed by one PTAT unit), and pbias and pcas
+each have 1 pF to VDD. In the same scratch runs VREF stayed within 6.3% of
+its level from the edge on and was back within 1% after 4 us.
+
+Output-leg gates filtered to VDD
+--------------------------------
+A 0.3 V supply step in 1 us moved VREF by 0.91% at tt (schematic, 0.6 V
+range), and the tap moved as much as VREF. Filtering the gates of Map and
+Mac to VDD (120 um of rhigh and 1 pF each, as RB and CB do for the buffer's
+MC) made it worse, 1.10% at tt and 1.23% at ss_cold, because the kick does not
+come through the mirror gates. It is the drain junctions of the output
+cascodes to their NWell, which couple VDD straight into the 500 kOhm tap. A
+capacitor of 3 pF on each tap halved it (0.42%), and so did 4 pF at the
+buffer's input behind the mux's switch. The filter between the mux and the
+buffer took its place (0.24% at tt, 0.28% at ss_cold, scratch runs of
+benches/supply_step.sp on the schematic).
+
+Filter bypass released before the tap settled
+---------------------------------------------
+The first filter had 2 MOhm and 16 pF, and its bypass opened 15 to 30 us
+after the CTAT current appeared. At ss_cold the bypass opened while the
+buffer's input was still 0.13 V below the tap, and VREF then crept up for
+more than 200 us, because the filter's charge current through RF pulled the
+500 kOhm tap down by 17 mV. The filter now has 4 MOhm and 8 pF, which halves
+the load on the tap while the bypass charges CF, and the delay's first stage
+is current-starved, so it trips near an NMOS threshold at any supply. The
+bypass opens 40 to 110 us after the core starts, and the start-up settles
+within 1% in 66 us at ss_cold (scratch runs of benches/startup.sp on the
+schematic).
