@@ -106,8 +106,12 @@ build/core/core.spice: $(CORE_CELLS:%=build/xschem/%.spice) spice/core.spice
 	  for cell in $(CORE_CELLS); do cat build/xschem/$$cell.spice; echo; done; \
 	  cat spice/core.spice; } > $@
 
-# Magic's extraction matched against the schematic: writes build/extracted/core.spice
-lvs: build/extracted/core.spice
+# signoff's match of the layout against the schematic, which prints its verdict,
+# then Magic's extraction for the simulations. The match comes first because
+# the extraction stops on a mismatch before a verdict is printed.
+lvs: build/layout/core.gds build/core/core.spice
+	signoff run signoff/core.toml --only lvs
+	$(MAKE) --no-print-directory build/extracted/core.spice
 
 build/extracted/core.spice: build/layout/core.gds build/core/core.spice
 	signoff extract signoff/core.toml core

@@ -8,23 +8,27 @@
 #
 # Floorplan (y up):
 #
+#   pull-up row (Mpu, Mpue), gates down                 wiring: metal2 down
+#   ---- pull-up channel, tied down to main by metal4 risers ----
 #   nwell tie strip (VDD)
 #   PMOS row, gates down                                wiring: metal2 down
 #   ---- main channel: one metal3 track per net, as listed in main_tracks ----
 #   PTAT array | risers | NMOS row, gates up            wiring: metal4 up
 #              |        | R1/R2/R3 array
-#              |        | Cc
+#              |        | Cpb  Cc  | free for the trim switches
+#              |        | Cpc      |
 #
 # Every terminal runs straight to its net's track in the channel next to it:
-# metal2 from the PMOS above, metal4 from everything below.  The PTAT array,
-# the resistor array and the capacitor have channels of their own, joined to
-# the main channel by metal4 risers.  Positions follow from the generated cells'
-# sizes; the script stops if two vertical wires on one layer would touch (two
-# nets) or leave less than the 0.21 um spacing between them (one net).
+# metal2 from the PMOS rows above, metal4 from everything below.  The PTAT
+# array, the resistor array and the capacitors have channels of their
+# own, joined to the main channel by metal4 risers.  Positions follow from the
+# generated cells' sizes; the script stops if two vertical wires on one layer
+# would touch (two nets) or leave less than the 0.21 um spacing between them
+# (one net), and if two nets that share a track would meet.
 #
-# To change a size, edit its row in `devices` (W and L in um, W is the total
-# width, nf the fingers); to add a device, add a row with its nets and its row
-# (prow or nrow), and add a track to main_tracks for any new net.  Then
+# To change a size, edit its row in `devices` or `caps` (W and L in um, W is
+# the total width, nf the fingers); to add a device, add a row with its nets
+# and its row (prow, purow or nrow), and add a track for any new net.  Then
 # `make layout lvs`.
 
 set out [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout"}]
@@ -56,10 +60,14 @@ set devices {
     Macc1  p    8    1   1   tap_full  pcas     xc       prow
     Msc    p    8    8   1   xs        pbias_c  VDD      prow
     Mscc   p    8    1   1   sense     pcas     xs       prow
-    Mpu3   p    0.5  40  1   pu2       ngate    VDD      prow
-    Mpu2   p    0.5  40  1   pu1       ngate    pu2      prow
-    Mpu1   p    0.5  40  1   pu0       ngate    pu1      prow
-    Mpu0   p    0.5  40  1   sg        ngate    pu0      prow
+    Mgb    p    4    8   1   pu_gate   pbias    VDD      prow
+    Mpdb   p    1    1   1   pbias     pd_n     VDD      prow
+    Mpdc   p    1    1   1   pbias_c   pd_n     VDD      prow
+    Mpu0   p    0.5  40  1   sg        pu_gate  pu0      purow
+    Mpu1   p    0.5  40  1   pu0       pu_gate  pu1      purow
+    Mpu2   p    0.5  40  1   pu1       pu_gate  pu2      purow
+    Mpu3   p    0.5  40  1   pu2       pu_gate  top      purow
+    Mpue   p    1    1   1   top       pd_h     VDD      purow
     Mb1    n    80   2   4   pcas      ngate    VSS      nrow
     Mc1    n    20   1   1   ngate     ncas     d1       nrow
     Mc2    n    20   1   1   pbias     ncas     d2       nrow
@@ -67,11 +75,15 @@ set devices {
     M0     n    1    4   1   vg        vg       VSS      nrow
     M0r    n    1    4   1   nd        vr2      VSS      nrow
     Minv   n    1    8   1   pbias_c   nd       VSS      nrow
+    Mpdn   n    1    1   1   nd        pd_h     VSS      nrow
     M7     n    0.5  2   1   tap_full  vg_tap   VSS      nrow
     Msn    n    2    2   1   sense     sense    VSS      nrow
     Mrel   n    16   2   1   sg        sense    VSS      nrow
+    Mpds   n    1    1   1   sg        pd_h     VSS      nrow
     Minj   n    0.5  20  1   pbias     sg       VSS      nrow
     Minjc  n    0.5  20  1   pcas      sg       VSS      nrow
+    Mgd    n    1    8   1   pu_gate   pu_gate  VSS      nrow
+    Mpdg   n    1    1   1   ngate     pd_h     VSS      nrow
 }
 
 # PTAT pair: one unit size for the M1 and M2 units and for the dummies around
@@ -106,19 +118,28 @@ set res_chain(C) {vg_tap   vr2       top}
 set res_chain(D) {VSS      tap_half  bottom}
 set res_chain(E) {tap_half tap_full  top}
 
-# cap_cmim from nd (top plate) to VSS
-set cap_size {40 40}
+# cap_cmim under the resistor array, in columns from left to right, each
+# column stacked downwards in table order
+#   name  top plate  bottom plate  W   L   column
+set caps {
+    Cpb   pbias      VDD           26  26  1
+    Cpc   pcas       VDD           26  26  1
+    Cc    nd         VSS           40  40  2
+}
 
-# tracks of the main channel, bottom to top
-set main_tracks {VSS tap_half tap_full vg_tap s2 d2 d1 ncas ngate sg sense vr2 nd vg
-                 xs xc xa xp f1 f0 x4 x3 pu0 pu1 pu2 pbias_c pcas pbias VDD}
+# tracks of the main and pull-up channels, bottom to top.  Nets in braces
+# share one track: each joins devices that stand next to each other in their
+# row, so they never overlap while the rows keep their order.
+set main_tracks {VSS tap_half tap_full vg_tap s2 d2 d1 ncas ngate sg pu_gate pd_h sense vr2 nd vg
+                 {x3 x4 f0 f1 xp xa xc xs} pd_n pbias_c pcas pbias VDD}
+set pullup_tracks {VDD sg pd_h pu_gate {pu0 pu1 pu2 top}}
 
 # ports and the inner nets that the benches probe, labelled on their tracks.
 # Magic takes no '/' in a label, so the inner nets carry the names that
 # signoff's extraction gives them (xptat/s2 becomes xptat_s2).
-set ports {VDD VSS pbias_c tap_full tap_half}
+set ports {VDD VSS pbias_c tap_full tap_half pd_h pd_n}
 set probes {pbias pcas ngate vg_tap xptat_s2 xptat_ncas xctat_vr2 xctat_vg xctat_f0
-            xctat_f1 xctat_nd xctat_xp xstartup_sg}
+            xctat_f1 xctat_nd xctat_xp xstartup_sg xstartup_pu_gate xstartup_top}
 
 # ---------------------------------------------------------------- dimensions (um)
 set TW   0.38   ;# metal3 track width, as wide as a via's pad
@@ -128,6 +149,7 @@ set PAD  0.38   ;# via landing pad (0.1444 um2, above the 0.144 minimum area)
 set VIA  0.20   ;# drawn via, cut plus enclosure
 set GAP  1.60   ;# between devices in a row
 set RP   1.60   ;# resistor pitch
+set CGAP 3.00   ;# between capacitors
 
 # ---------------------------------------------------------------- drawing helpers
 proc snap {v} { return [expr {round($v / 0.005) * 0.005}] }
@@ -160,15 +182,34 @@ proc vwire {layer net x y1 y2} {
     rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
     lappend wires [list $layer $net $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]]
 }
+# the first x from x0 rightwards where a vertical wire from y1 to y2 clears
+# every wire drawn so far on its layer
+proc free_x {layer x0 y1 y2} {
+    global SW wires
+    set lo [expr {min($y1,$y2)}]
+    set hi [expr {max($y1,$y2)}]
+    set x [snap $x0]
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach w $wires {
+            lassign $w la - xa ya1 ya2
+            if {$la ne $layer || abs($xa - $x) >= $SW + 0.21 || $ya1 >= $hi + 0.21 || $lo >= $ya2 + 0.21} continue
+            set x [snap [expr {$xa + $SW + 0.25}]]
+            set moved 1
+        }
+    }
+    return $x
+}
 
 # channels: tracks by net, and what lands on each
 array set track_y {}
 array set track_x {}
-proc channel {name y0 nets} {
+proc channel {name y0 lanes} {
     global track_y TP
     set y $y0
-    foreach net $nets {
-        set track_y($name,$net) $y
+    foreach lane $lanes {
+        foreach net $lane { set track_y($name,$net) $y }
         set y [expr {$y + $TP}]
     }
     return $y
@@ -179,19 +220,37 @@ proc land {chan net x} {
 }
 proc tracks {} {
     global track_y track_x TW PAD
-    foreach key [array names track_x] {
+    set h [expr {$TW / 2.0}]
+    set e [expr {$PAD / 2.0}]
+    set spans {}
+    foreach key [lsort [array names track_x]] {
         set xs [lsort -real $track_x($key)]
-        set y $track_y($key)
-        set h [expr {$TW / 2.0}]
-        set e [expr {$PAD / 2.0}]
-        rect metal3 [expr {[lindex $xs 0] - $e}] [expr {$y - $h}] [expr {[lindex $xs end] + $e}] [expr {$y + $h}]
+        lappend spans [list $key $track_y($key) [expr {[lindex $xs 0] - $e}] [expr {[lindex $xs end] + $e}]]
+    }
+    set bad 0
+    set n [llength $spans]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $spans $i] ka ya xa1 xa2
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $spans $j] kb yb xb1 xb2
+            if {[lindex [split $ka ,] 0] ne [lindex [split $kb ,] 0] || abs($ya - $yb) > 0.001} continue
+            if {$xa1 >= $xb2 + 0.21 || $xb1 >= $xa2 + 0.21} continue
+            puts "SHORT: tracks $ka and $kb meet at y=$ya"
+            incr bad
+        }
+    }
+    if {$bad} { puts "core.tcl: $bad shared tracks overlap"; exit 1 }
+    foreach s $spans {
+        lassign $s - y x1 x2
+        rect metal3 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
     }
 }
 
 # A terminal's stack starts on metal1 (gate, tie) or metal2 (source, drain,
-# resistor end), and its stub runs on metal2 (down, from the PMOS row) or metal4.
+# resistor end), and its stub runs on metal2 (from the PMOS rows) or metal4.
 proc stub {net x y from layer chan} {
     global track_y
+    if {![info exists track_y($chan,$net)]} { error "net $net has no track in channel $chan" }
     set ty $track_y($chan,$net)
     if {$from eq "metal1"} { via 1 $x $y }
     if {$layer eq "metal2"} {
@@ -320,49 +379,61 @@ proc mos_terms {cell nf ox oy nets} {
     return $terms
 }
 
-# ---------------------------------------------------------------- main channel
-foreach {name type w l nf d g s row} $devices {
-    foreach net [list $d $g $s] {
-        if {$net ni $main_tracks} { error "$name: net $net has no track in main_tracks" }
+# A row of devices from x rightwards, standing on y (grow up) or hanging from
+# it (grow down), each terminal stubbed to its track in chan on layer.
+# Returns the row's right end, its far edge and the gaps between devices.
+proc mos_row {devs x y grow layer chan} {
+    global GAP
+    set far $y
+    set gaps {}
+    foreach dev $devs {
+        lassign $dev name type w l nf d g s
+        set cell [mos_cell $type $w $l $nf]
+        lassign [lindex [cellinfo $cell [mos_labels $nf]] 0] bx1 by1 bx2 by2
+        set h [expr {$by2 - $by1}]
+        set y0 [expr {$grow eq "up" ? $y : $y - $h}]
+        lassign [place $name $cell $x $y0] ox oy
+        foreach t [mos_terms $cell $nf $ox $oy [list $d $g $s]] {
+            lassign $t net tx ty from
+            stub $net $tx $ty $from $layer $chan
+        }
+        set far [expr {$grow eq "up" ? max($far, $y + $h) : min($far, $y - $h)}]
+        set x [expr {$x + $bx2 - $bx1}]
+        lappend gaps [expr {$x + $GAP / 2.0}]
+        set x [expr {$x + $GAP}]
     }
+    return [list [expr {$x - $GAP}] $far [lrange $gaps 0 end-1]]
 }
+
+array set rowdevs {prow {} purow {} nrow {}}
+foreach {name type w l nf d g s row} $devices {
+    lappend rowdevs($row) [list $name $type $w $l $nf $d $g $s]
+}
+
+# ---------------------------------------------------------------- main channel
 set main_top [channel main 0 $main_tracks]
 set chan_top [expr {$main_top - $TP + $TW / 2.0}]
 set chan_bot [expr {-$TW / 2.0}]
 
-# ---------------------------------------------------------------- PMOS row
-set prow {}
-set nrow {}
-foreach {name type w l nf d g s row} $devices {
-    lappend $row [list $name $type $w $l $nf $d $g $s]
-}
-
-set x 0.0
-set y [expr {$chan_top + 1.5}]
-set ptop $y
-set gaps {}
-foreach dev $prow {
-    lassign $dev name type w l nf d g s
-    set cell [mos_cell $type $w $l $nf]
-    lassign [lindex [cellinfo $cell [mos_labels $nf]] 0] bx1 by1 bx2 by2
-    lassign [place $name $cell $x $y] ox oy
-    foreach t [mos_terms $cell $nf $ox $oy [list $d $g $s]] {
-        lassign $t net tx ty from
-        stub $net $tx $ty $from metal2 main
-    }
-    set ptop [expr {max($ptop, $y + $by2 - $by1)}]
-    set x [expr {$x + $bx2 - $bx1}]
-    lappend gaps [expr {$x + $GAP / 2.0}]
-    set x [expr {$x + $GAP}]
-}
-set prow_end [expr {$x - $GAP}]
+# ---------------------------------------------------------------- PMOS rows
+set prow_y [expr {$chan_top + 1.5}]
+lassign [mos_row $rowdevs(prow) 0.0 $prow_y up metal2 main] prow_end ptop gaps
 # nwell tie strip above the row, tied down through the gaps between devices
 set tie_y [expr {$ptop + 1.2}]
-tie n -0.5 [expr {$prow_end + 0.5}] $tie_y
-foreach gx [lrange $gaps 0 end-1] {
+foreach gx $gaps {
     stub VDD $gx $tie_y metal1 metal2 main
 }
-rect nwell -1.2 [expr {$y - 0.3}] [expr {$prow_end + 1.2}] [expr {$tie_y + 1.0}]
+
+# the pull-up row over its own channel, whose VDD track is tied to the strip
+set pu_top [channel pullup [expr {$tie_y + 1.0}] $pullup_tracks]
+set purow_y [expr {$pu_top - $TP + $TW / 2.0 + 1.5}]
+lassign [mos_row $rowdevs(purow) 0.0 $purow_y up metal2 pullup] purow_end putop -
+foreach x $track_x(pullup,VDD) {
+    stub VDD $x $tie_y metal1 metal2 pullup
+}
+set nwell_end [expr {max($prow_end, $purow_end)}]
+tie n -0.5 [expr {$nwell_end + 0.5}] $tie_y
+rect nwell -1.2 [expr {$prow_y - 0.3}] [expr {$nwell_end + 1.2}] [expr {$putop + 0.3}]
 
 # ---------------------------------------------------------------- PTAT array
 lassign $ptat_unit utype uw ul unf
@@ -427,8 +498,11 @@ set array_bottom [expr {$strip_y - 0.25}]
 
 # ---------------------------------------------------------------- riser column
 # Right of the array: metal4 risers that bring the resistor array's and the
-# capacitor's nets up to the main channel.
-set riser_nets {VSS s2 vg_tap vr2 tap_half tap_full nd}
+# capacitors' nets up to the main channel.
+set riser_nets {VSS s2 vg_tap vr2 tap_half tap_full}
+foreach {name top bottom w l col} $caps {
+    foreach net [list $top $bottom] { if {$net ni $riser_nets} { lappend riser_nets $net } }
+}
 set rc0 [expr {$ax1 + 2.5}]
 foreach net $riser_nets {
     set riser_x($net) [expr {$rc0 + [lsearch $riser_nets $net] * $TP}]
@@ -436,31 +510,14 @@ foreach net $riser_nets {
 set rc1 [expr {$rc0 + ([llength $riser_nets] - 1) * $TP}]
 
 # ---------------------------------------------------------------- NMOS row
-set x [expr {$rc1 + 2.5}]
-set nx0 $x
+set nx0 [expr {$rc1 + 2.5}]
 set top_strip [expr {$chan_bot - 1.5 - 0.25}]
 set ytop [expr {$top_strip - 0.25 - 0.8}]
-set nbottom $ytop
-set ngaps {}
-foreach dev $nrow {
-    lassign $dev name type w l nf d g s
-    set cell [mos_cell $type $w $l $nf]
-    lassign [lindex [cellinfo $cell [mos_labels $nf]] 0] bx1 by1 bx2 by2
-    lassign [place $name $cell $x [expr {$ytop - ($by2 - $by1)}]] ox oy
-    foreach t [mos_terms $cell $nf $ox $oy [list $d $g $s]] {
-        lassign $t net tx ty from
-        stub $net $tx $ty $from metal4 main
-    }
-    set nbottom [expr {min($nbottom, $ytop - ($by2 - $by1))}]
-    set x [expr {$x + $bx2 - $bx1}]
-    lappend ngaps [expr {$x + $GAP / 2.0}]
-    set x [expr {$x + $GAP}]
-}
-set nx1 [expr {$x - $GAP}]
+lassign [mos_row $rowdevs(nrow) $nx0 $ytop down metal4 main] nx1 nbottom ngaps
 set bot_strip [expr {$nbottom - 0.8 - 0.25}]
 tie p [expr {$nx0 - 0.6}] [expr {$nx1 + 0.6}] $top_strip
 tie p [expr {$nx0 - 0.6}] [expr {$nx1 + 0.6}] $bot_strip
-foreach gx [lrange $ngaps 0 end-1] {
+foreach gx $ngaps {
     stub VSS $gx $top_strip metal1 metal4 main
     via 1 $gx $bot_strip
     via 2 $gx $bot_strip
@@ -550,40 +607,86 @@ foreach net {VSS s2 vg_tap vr2 tap_half tap_full} {
 }
 set rbottom [expr {$b0 - $TW / 2.0}]
 
-# ---------------------------------------------------------------- MIM capacitor
-# Under the resistor array, its tabs up into a channel of its own
-lassign $cap_size cw cl
-set ccell [gencell sg13g2::cap_cmim w $cw l $cl wmax $cw lmax $cl]
-lassign [lindex [cellinfo $ccell {C1 C2}] 0] bx1 by1 bx2 by2
-channel cap [expr {$rbottom - 1.5 - $TP}] {VSS nd}
-set cx0 $nx0
-set ctop [expr {$rbottom - 1.5 - $TP - $TW / 2.0 - 5.5}]
-lassign [place Cc $ccell $cx0 [expr {$ctop - ($by2 - $by1)}]] ox oy
-set cx1 [expr {$cx0 + $bx2 - $bx1}]
-# bottom plate (metal5): a tab up to a via4, then metal4 to VSS
-set vx [expr {$cx0 + 4.0}]
-rect metal5 [expr {$vx - 1.0}] [expr {$ctop - 0.5}] [expr {$vx + 1.0}] [expr {$ctop + 1.5}]
-via 4 $vx [expr {$ctop + 1.0}]
-stub VSS $vx [expr {$ctop + 1.0}] metal4 metal4 cap
-# top plate (TopMetal1): a tab over the plate's edge to a TopVia1 on a metal5
-# island, then via4 and metal4 to nd
-set tx [expr {($cx0 + $cx1) / 2.0}]
-set ty [expr {$ctop + 3.2}]
-rect metal6 [expr {$tx - 1.0}] [expr {$ctop - 3.0}] [expr {$tx + 1.0}] [expr {$ty + 1.0}]
-rect metal5 [expr {$tx - 0.6}] [expr {$ty - 0.6}] [expr {$tx + 0.6}] [expr {$ty + 0.6}]
-square via5 $tx $ty 0.62
-via 4 $tx $ty
-stub nd $tx $ty metal4 metal4 cap
-riser nd $riser_x(nd) cap main
-riser VSS $riser_x(VSS) cap main
+# ---------------------------------------------------------------- MIM capacitors
+# The bottom plate (metal5) has a tab up to a via4.  The top plate (TopMetal1)
+# has a tab over the plate's edge to a TopVia1 on a metal5 island, then via4.
+proc mim {name top bottom w l x ytop chan} {
+    set cell [gencell sg13g2::cap_cmim w $w l $l wmax $w lmax $l]
+    lassign [lindex [cellinfo $cell {C1 C2}] 0] bx1 by1 bx2 by2
+    place $name $cell $x [expr {$ytop - ($by2 - $by1)}]
+    set x1 [expr {$x + $bx2 - $bx1}]
+    set vx [expr {$x + 4.0}]
+    rect metal5 [expr {$vx - 1.0}] [expr {$ytop - 0.5}] [expr {$vx + 1.0}] [expr {$ytop + 1.5}]
+    via 4 $vx [expr {$ytop + 1.0}]
+    stub $bottom $vx [expr {$ytop + 1.0}] metal4 metal4 $chan
+    set tx [expr {($x + $x1) / 2.0}]
+    set ty [expr {$ytop + 3.2}]
+    rect metal6 [expr {$tx - 1.0}] [expr {$ytop - 3.0}] [expr {$tx + 1.0}] [expr {$ty + 1.0}]
+    rect metal5 [expr {$tx - 0.6}] [expr {$ty - 0.6}] [expr {$tx + 0.6}] [expr {$ty + 0.6}]
+    square via5 $tx $ty 0.62
+    via 4 $tx $ty
+    stub $top $tx $ty metal4 metal4 $chan
+    return [list $x1 [expr {$by2 - $by1}]]
+}
+# a channel whose top track lies 1 um under y, and the top edge of the caps
+# under it, clear of their tabs
+proc cap_channel {name y nets} {
+    global TP TW
+    set y0 [expr {$y - 1.0 - ([llength $nets] - 1) * $TP}]
+    channel $name $y0 $nets
+    return [expr {$y0 - $TW / 2.0 - 4.5}]
+}
+
+# The first cap of every column shares one channel, and each cap under it has
+# a channel of its own, which runs left to the riser column.
+array set column {}
+foreach {name top bottom w l col} $caps { lappend column($col) [list $name $top $bottom $w $l] }
+set first {}
+foreach col [lsort -integer [array names column]] {
+    lassign [lindex $column($col) 0] - top bottom
+    foreach net [list $bottom $top] { if {$net ni $first} { lappend first $net } }
+}
+set ctop [cap_channel caps $rbottom $first]
+set x $nx0
+foreach col [lsort -integer [array names column]] {
+    set y $ctop
+    set chan caps
+    set right $x
+    foreach cap $column($col) {
+        lassign $cap name top bottom w l
+        if {$chan ne "caps"} {
+            set y [cap_channel $chan $y [list $bottom $top]]
+        }
+        lassign [mim $name $top $bottom $w $l $x $y $chan] x1 h
+        if {$chan ne "caps"} {
+            foreach net [list $bottom $top] { riser $net $riser_x($net) $chan main }
+        }
+        set right [expr {max($right, $x1)}]
+        set y [expr {$y - $h}]
+        set chan cap_$name
+    }
+    set x [expr {$right + $CGAP}]
+}
+set caps_right [expr {$x - $CGAP}]
+foreach net $first { riser $net $riser_x($net) caps main }
+
+# ---------------------------------------------------------------- pull-up risers
+# Drawn last, so that each finds a place clear of every metal4 wire below
+foreach net {sg pu_gate pd_h} {
+    set x0 [lindex [lsort -real $track_x(pullup,$net)] 0]
+    riser $net [free_x metal4 $x0 $track_y(main,$net) $track_y(pullup,$net)] pullup main
+}
 
 # ---------------------------------------------------------------- tracks and labels
 tracks
 proc label_on_track {net text} {
-    global track_y track_x TW
-    set xs [lsort -real $track_x(main,$net)]
+    global track_y track_x
+    foreach chan {main pullup} {
+        if {[info exists track_x($chan,$net)]} break
+    }
+    set xs [lsort -real $track_x($chan,$net)]
     set x [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
-    set y $track_y(main,$net)
+    set y $track_y($chan,$net)
     box [um $x] [um $y] [um $x] [um $y]
     label $text c metal3
 }
@@ -619,7 +722,9 @@ for {set i 0} {$i < $nw} {incr i} {
 if {$bad} { puts "core.tcl: $bad wires would touch"; exit 1 }
 
 select top cell
-puts "core: [box values]"
+lassign [box values] cx1 cy1 cx2 cy2
+puts "core: $cx1 $cy1 $cx2 $cy2"
+puts [format "free for trim: x %.2f to %.2f, y %.2f to %.2f" [expr {$caps_right + 1.5}] $cx2 $cy1 [expr {$rbottom - 1.0}]]
 cd $out
 writeall force
 gds write core_magic.gds
