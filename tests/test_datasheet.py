@@ -150,7 +150,7 @@ def test_every_missing_figure_is_named():
 def test_project_figure_list_loads():
     figures = generate.load_figures()
     rows = {figure["row"] for figure in figures["figure"]}
-    assert {"model_agreement", "psrr_worst_0p6v", "tc_corners", "phase_margin"} <= rows
+    assert {"model_agreement", "psrr_worst", "tc_corners", "phase_margin", "pd_current"} <= rows
     assert {plot["file"] for plot in figures["plot"]} >= {"vref_temperature.png", "load_step.png"}
 
 

@@ -3,15 +3,19 @@
 lepcurve-reference is a curvature-compensated all-MOS voltage reference for IHP
 SG13G2, built from sg13_hv devices, rhigh resistors and cap_cmim capacitors. It
 gives a buffered 0.3 V or 0.6 V, selected by the RANGE pin, from a 1.7 to 3.6 V
-supply over -40 to 125 C, and draws about 14 uA. It serves the ADCs and bias of
-a sensor interface chip.
+supply over -40 to 125 C, and draws about 15 uA. It serves the ADCs and bias of
+a sensor interface chip. A PD pin in the chip's 1.2 V core domain (VDDD)
+powers it down, and VREF holds through fast supply steps.
 
 A weak-inversion PTAT pair sets Iptat = vT ln 8 / R1. A diode NMOS (M0) fed by
 half of Iptat gives a gate voltage VG, which a replica loop copies across R2 as
 Ictat. Both currents are mirrored into the 30-segment resistor R3, and M7 leaks
 a current off its top that grows at the hot end. A transmission-gate mux picks
-the half or full tap of R3, and a two-stage Miller buffer with a class-AB output
-stage drives it onto VREF.
+the half or full tap of R3, a low-pass filter (4 MOhm, 8 pF, a corner near
+5 kHz) cuts the core's noise and supply ripple, and a two-stage Miller buffer
+with a class-AB output stage drives it onto VREF. The filter is bypassed from
+the moment the core runs until its tap has settled, so the start-up is not
+slowed. A level shifter brings PD into the VDD domain.
 
 ```
  VDD ─┬──────────────┬────────────────┬──────────────────┬──────────────┐
@@ -21,9 +25,10 @@ stage drives it onto VREF.
    pbias, pcas,   R1 = 14 units,  replica M0',      into R3 ─┬ full  Miller cap,
    released by    NMOS and PMOS   inverter, pass    M7 at    └ half  bias from
    a CTAT copy    cascodes        device into R2    the top    │     pbias_c
-      └──────────────┴────────────────┴──────────────────┘    mux ─► vin ─► VREF
-                                                               ▲       (2-20 pF)
+      └──────────────┴────────────────┴──────────────────┘    mux ─► filter ─► VREF
+                                                               ▲         (2-20 pF)
                                                              RANGE
+ PD (VDDD) ─► lshift ─► pd_h, pd_n to the core, the filter and the buffer
 ```
 
 ## Pins
@@ -34,6 +39,15 @@ stage drives it onto VREF.
 | VSS | ground | return and substrate |
 | RANGE | input | low selects 0.3 V, high selects 0.6 V (static, VDD domain) |
 | VREF | output | buffered reference, 2 to 20 pF load |
+| VDDD | supply | the chip's core supply, 1.08 to 1.32 V, for the PD input only |
+| PD | input | VDDD domain: high powers the IP down, low or VDDD at 0 V runs it |
+
+In power-down the core's mirror gates go to VDD, the CTAT loop's capacitor
+and the injector's gate to VSS, the start-up pull-up is opened, the buffer's
+bias is removed and VREF is pulled to VSS. When PD falls the core starts as
+after a supply ramp. The IP runs without VDDD, because the chip's 1.2 V
+regulator may take its reference from VREF, and the shifter's output is low
+whenever VDDD is at 0 V, whatever its state before.
 
 ## Model
 
@@ -163,18 +177,25 @@ negative or nan value.
 
 ![core layout](doc/core_layout.png)
 
-The core (ptat, ctat, outleg, startup; the mux and buffer are not drawn) is
-366 um x 164 um. layout/core.tcl draws it with the kit's Magic generators and
-hand-placed wiring: a PMOS row in one NWell with its tie strip above, a main
-channel with one metal3 track per net, and below it the PTAT pair, the NMOS
-row, the resistor array and Cc. The PTAT pair is a 5 x 5 array of 80u/2u
-units: M1 at the centre, the eight M2 units around it and sixteen dummies
-(gate, source and drain on VSS) around those. R1, R2 and R3 are one row of 84
-rhigh segments with two dummies at each end, interleaved so that R1, both parts
-of R2 and both halves of R3 share their centroid to within 0.04 of a pitch.
-Substrate tie strips run beside every row of NMOS units. The start-up pull-up,
-four 0.5u/40u devices in series, makes the PMOS row long. To change a device,
-edit its row in the script's device table and run `make layout lvs`.
+The core (ptat, ctat, outleg, startup) is 214.8 um x 165.6 um, 0.036 mm2.
+The level shifter, the mux, the filter and the buffer are not drawn yet.
+layout/core.tcl draws the core with the kit's Magic generators and hand-placed
+wiring. Two PMOS rows share one NWell with the VDD tie strip between them: the
+mirror row, and a short row that holds the four 0.5u/40u start-up pull-up
+devices and their power-down switch. Below them a main channel carries one
+metal3 track per net, and nets that only join neighbouring devices share a
+track. Under the channel sit the PTAT pair, the NMOS row, the resistor array
+and the capacitors (Cpb over Cpc, then Cc). The PTAT pair is a 5 x 5 array of
+80u/2u units: M1 at the centre, the eight M2 units around it and sixteen
+dummies (gate, source and drain on VSS) around those. R1, R2 and R3 are one
+row of 84 rhigh segments with two dummies at each end, interleaved so that
+R1, both parts of R2 and both halves of R3 share their centroid to within
+0.04 of a pitch. Substrate tie strips run beside every row of NMOS units.
+One procedure (mos_row) places the three MOS rows. An area of 68 um x 78 um
+at the lower right (x 145.6 to 213.6 um, y -128.2 to -49.9 um, 15% of the
+core) is kept free for the trim switches. To change a device, edit its row in
+the script's device or capacitor table and run `make layout lvs`, which
+prints the LVS verdict and then extracts the core for the simulations.
 
 `make rules` measures two of the kit's rules on the GDS with a script of our
 own, beside the kit's DRC deck: every N+ area outside NWell lies within 13.3 um
@@ -228,7 +249,7 @@ release device at 1.6u instead of 16u leaves VREF at tt unchanged.
 | `make crossings` | every block's shortest bench at the nine crossings (review/crossings.toml), outside CI |
 | `make sizing` | the hand sizing of the core and buffer (scripts/sizing.py) |
 | `make layout` | the core's layout, build/layout/core.gds (and core.mag), from layout/core.tcl |
-| `make lvs` | Magic's extraction of the core, matched against the schematic, into build/extracted/core.spice |
+| `make lvs` | the LVS match of the core against its schematic, with its verdict, then Magic's extraction into build/extracted/core.spice |
 | `make layout-png` | doc/core_layout.png, rendered from the GDS |
 | `make rules` | LU.b tie distance and wide-line spacing of build/layout/core.gds (scripts/layout_rules.py) |
 | `make model-check CORNER=ss` | the model's coefficients fitted at ss_cold, and its testbench in Icarus and Verilator |
