@@ -5,7 +5,7 @@ export PDK_ROOT
 PDK := ihp-sg13g2
 export PDK
 
-CELLS := ptat ctat outleg startup mux buffer
+CELLS := ptat ctat outleg startup mux buffer lshift
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/lepcurve.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
