@@ -15,9 +15,14 @@ Cload VREF 0 10p
 
 .save v(pd_drive) v(VREF) i(Vsupply) i(Vdigital)
 .control
-tran 0.1u 450u 0 0.1u
 set wr_singlescale
 set wr_vecnames
+tran 0.1u 450u 0 0.1u
 wrdata transient.data v(pd_drive) v(VREF) i(Vsupply) i(Vdigital)
+
+* the leakage at 27 C, entered the same way and cut before PD falls
+option temp=27
+tran 0.1u 250u 0 0.1u
+wrdata leakage.data v(pd_drive) v(VREF) i(Vsupply) i(Vdigital)
 .endc
 .end

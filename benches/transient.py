@@ -149,26 +149,32 @@ def swing_figures(columns):
             "tap_least_pct": least * 100}
 
 
-def powerdown_figures(columns):
+def powerdown_figures(columns, leakage):
     """PD raised while running and released: VREF below 10 mV, VREF back within
-    1%, and the supply currents at the end of each plateau."""
+    1%, and the supply currents at the end of the power-down plateau, at the
+    corner's temperature and, from a second record cut before PD falls, at 27 C."""
     time, vref = columns["time"], columns["v(vref)"]
     (enter, released), (leave, end) = windows(time, columns["v(pd_drive)"], 2, ramp=False)
     if enter.after < enter.before or leave.after > leave.before:
         raise TransientError("PD does not rise and then fall")
     final = mean(time, vref, end - SETTLE_SPAN, end)
-
-    def current(name, start, stop):
-        return -mean(time, columns[name], stop - CURRENT_SHARE * (stop - start), stop)
-
-    running_start = 0.6 * enter.start
-    digital = max(abs(current("i(vdigital)", running_start, enter.start)),
-                  abs(current("i(vdigital)", enter.stop, leave.start)))
+    (cool_enter, cool_end), = windows(leakage["time"], leakage["v(pd_drive)"], 1, ramp=False)
+    if cool_enter.after < cool_enter.before:
+        raise TransientError("PD does not rise in the 27 C record")
+    running = 0.6 * enter.start
     return {"pd_off_us": falling_below(time, vref, enter.start, released, OFF_LEVEL) * 1e6,
             "wake_up_us": recovery(time, vref, leave.start, end, final, LARGE_BAND) * 1e6,
-            "pd_current_na": current("i(vsupply)", enter.stop, leave.start) * 1e9,
-            "pd_vddd_current_na": digital * 1e9,
-            "run_current_ua": current("i(vsupply)", running_start, enter.start) * 1e6}
+            "pd_current_own_na": plateau_current(columns, "i(vsupply)", enter.stop, leave.start) * 1e9,
+            "pd_current_na": plateau_current(leakage, "i(vsupply)", cool_enter.stop, cool_end) * 1e9,
+            "pd_vddd_current_na": max(abs(plateau_current(leakage, "i(vdigital)", running, cool_enter.start)),
+                                      abs(plateau_current(leakage, "i(vdigital)", cool_enter.stop,
+                                                          cool_end))) * 1e9,
+            "run_current_ua": plateau_current(columns, "i(vsupply)", running, enter.start) * 1e6}
+
+
+def plateau_current(columns, name, start, stop):
+    """Current out of a source into the circuit, averaged over the last part of a plateau."""
+    return -mean(columns["time"], columns[name], stop - CURRENT_SHARE * (stop - start), stop)
 
 
 def modes_figures(columns):
@@ -190,24 +196,29 @@ def modes_figures(columns):
     return figures
 
 
+# each bench: its figures, the vectors that its deck writes, and its records
 BENCHES = {
-    "step": (step_figures, ("v(supply)", "v(vref)")),
-    "swing": (swing_figures, ("v(supply)", "v(vref)", "v(xdut.tap_full)")),
-    "powerdown": (powerdown_figures, ("v(pd_drive)", "v(vref)", "i(vsupply)", "i(vdigital)")),
-    "modes": (modes_figures, ("v(pd_drive)", "v(vref)")),
+    "step": (step_figures, ("v(supply)", "v(vref)"), ("transient.data",)),
+    "swing": (swing_figures, ("v(supply)", "v(vref)", "v(xdut.tap_full)"), ("transient.data",)),
+    "powerdown": (powerdown_figures, ("v(pd_drive)", "v(vref)", "i(vsupply)", "i(vdigital)"),
+                  ("transient.data", "leakage.data")),
+    "modes": (modes_figures, ("v(pd_drive)", "v(vref)"), ("transient.data",)),
 }
+
+
+def read_record(path, names):
+    columns = read_wrdata(path, ("time",) + names)
+    return {name.lower(): values for name, values in columns.items()}
 
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: transient.py {'|'.join(BENCHES)}")
         return 2
-    figures, names = BENCHES[argv[1]]
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "transient.data"
+    figures, names, records = BENCHES[argv[1]]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        columns = read_wrdata(path, ("time",) + names)
-        columns = {name.lower(): values for name, values in columns.items()}
-        result = figures(columns)
+        result = figures(*(read_record(folder / record, names) for record in records))
     except (DataError, TransientError) as error:
         print(f"transient: {error}")
         return 1
