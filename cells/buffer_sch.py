@@ -61,11 +61,14 @@ mos("pmos", column[2], 0, "MT[1:0]", "tail", "pbias", "VDD", "VDD", "4u", "2u",
 mos("pmos", column[2], 300, "M1[5:0]", "stage1", "vin", "tail", "tail", "20u", "1u",
     "six 20/1 units a side, weak inversion (VSG 0.7 V at ss, -40 C)\nbulk on the common source for headroom")
 mos("pmos", column[3], 300, "M2[5:0]", "mirror", "vfb", "tail", "tail", "20u", "1u",
-    "matches M1, 120 um2 a side\npair offset sigma near 0.5 mV")
+    "matches M1, 120 um2 a side, 0.6 mV offset sigma for the pair alone\n"
+    "The buffer's offset sigma is 1.7 mV (tt, 40 seeds), mostly M3 against M4\n"
+    "(1.6 mV) and M12 against M13 (about 1 mV)")
 mos("nmos", column[2], 600, "M4", "stage1", "mirror", "VSS", "VSS", "24u", "1.5u",
     "same unit as M3 and M6, so stage1 rests at the mirror\nvoltage and the pair sees equal drains")
 mos("nmos", column[3], 600, "M3", "mirror", "mirror", "VSS", "VSS", "24u", "1.5u",
-    "mirror diode, 36 um2 for matching\nstill in weak inversion for gain")
+    "mirror diode, 36 um2, still in weak inversion for gain\n"
+    "the largest share of the buffer's offset")
 
 # output stage
 mos("pmos", column[4], -300, "ML[23:0]", "top", "pbias", "VDD", "VDD", "16u", "2u",
@@ -118,9 +121,10 @@ twopin("sg13g2_pr/cap_cmim.sym", column[5], 600, "name=CF model=cap_cmim w=37e-6
        "At 1 pF the tail's rise after the hold lifted vin by 24 mV (tt, -40 C)")
 
 twopin("sg13g2_pr/cap_cmim.sym", column[4], -600, "name=CPG model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X",
-       "pgate", "VDD", "1 pF to VDD, so M5's gate follows VDD above the loop's crossover.\n"
-       "Without it the floating pair ties pgate to stage1 there, and VREF rejected\n"
-       "only 25 dB near 2 MHz (ss, -40 C). Costs 2 deg at ff, 125 C, 20 pF")
+       "pgate", "VDD", "0.5 pF to VDD, so M5's gate follows VDD above the loop's crossover.\n"
+       "The floating pair leaves pgate at some 400 kOhm, where a few 10 fF to VSS\n"
+       "held it, and VREF rejected only 25 dB near 2 MHz (ss, -40 C). Only M12\n"
+       "lifts pgate, so more slows the recovery from a source step (1.5 pF: 5.6 us)")
 
 # power-down
 mos("pmos", column[9], -900, "MPP", "pbias", "pd_n", "VDD", "VDD", "1u", "1u",
@@ -141,13 +145,21 @@ mos("nmos", column[10], -300, "MRN2", "ready_mid", "nbias", "VSS", "VSS", "2u", 
 twopin("sg13g2_pr/cap_cmim.sym", column[10], 0, "name=CR model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X",
        "ready", "VSS", "0.1 pF, holds ready low through the supply ramp\n"
        "and is small enough for MRP to lift ready with a 1.9 V step in 1 us")
-mos("pmos", column[11], -900, "MI1P", "hold", "ready", "VDD", "VDD", "1u", "2u",
-    "first inverter, long so that the slow edge of ready draws little")
-mos("nmos", column[11], -600, "MI1N", "hold", "ready", "VSS", "VSS", "1u", "2u",
+mos("pmos", column[9], 0, "MRQ", "ready_boost", "pbias", "VDD", "VDD", "4u", "2u",
+    "one more MP unit into ready once the first inverter has flipped,\n"
+    "so ready crosses the inverter's threshold once and quickly")
+mos("pmos", column[9], 300, "MRH", "ready", "hold", "ready_boost", "VDD", "1u", "1u",
+    "switch for MRQ. A current and not a switch to VDD, so ready\n"
+    "still falls when nbias returns before pbias after a dip")
+mos("pmos", column[11], -900, "MI1P", "hold", "ready", "VDD", "VDD", "1u", "4u",
+    "first inverter. The inverters are long, so that a slow input draws\n"
+    "little and the edges are soft. At 1 um ngspice stopped (timestep too\n"
+    "small) in two of 40 seeds and two of 20 start-up runs, as ready crossed")
+mos("nmos", column[11], -600, "MI1N", "hold", "ready", "VSS", "VSS", "1u", "4u",
     "first inverter, pull-down")
-mos("pmos", column[11], -300, "MI2P", "hold_n", "hold", "VDD", "VDD", "1u", "1u",
+mos("pmos", column[11], -300, "MI2P", "hold_n", "hold", "VDD", "VDD", "1u", "4u",
     "second inverter, drives the pull-ups MHP and MHF")
-mos("nmos", column[11], 0, "MI2N", "hold_n", "hold", "VSS", "VSS", "1u", "1u",
+mos("nmos", column[11], 0, "MI2N", "hold_n", "hold", "VSS", "VSS", "1u", "4u",
     "second inverter, pull-down")
 mos("pmos", column[11], 300, "MDP", "delay", "hold_n", "VDD", "VDD", "1u", "1u",
     "third inverter, sets the hold at once")
@@ -156,16 +168,21 @@ mos("nmos", column[11], 600, "MDN", "delay", "hold_n", "delay_source", "VSS", "1
 mos("nmos", column[11], 900, "MDS", "delay_source", "nbias", "VSS", "VSS", "2u", "4u",
     "one MN unit, discharges CD slowly, so stage1 and VREF are released\n"
     "some us after pgate and pfloat have settled (2 us at tt and at ss, -40 C)")
+mos("nmos", column[12], 300, "MDH", "delay", "release", "delay_boost", "VSS", "1u", "1u",
+    "switch for MDQ")
+mos("nmos", column[12], 600, "MDQ", "delay_boost", "nbias", "VSS", "VSS", "2u", "4u",
+    "one more MN unit out of delay once the fourth inverter has flipped,\n"
+    "for the same reason as MRQ")
 twopin("sg13g2_pr/cap_cmim.sym", column[10], 600, "name=CD model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X",
        "delay", "VSS", "0.6 pF, the release delay with MDS")
-mos("pmos", column[12], -900, "MI4P", "release", "delay", "VDD", "VDD", "1u", "2u",
-    "fourth inverter, long so that the slow edge of delay draws little")
-mos("nmos", column[12], -600, "MI4N", "release", "delay", "VSS", "VSS", "1u", "2u",
+mos("pmos", column[12], -900, "MI4P", "release", "delay", "VDD", "VDD", "1u", "4u",
+    "fourth inverter, long as the first")
+mos("nmos", column[12], -600, "MI4N", "release", "delay", "VSS", "VSS", "1u", "4u",
     "fourth inverter, pull-down")
-mos("pmos", column[12], -300, "MI5P", "hold_h", "release", "VDD", "VDD", "1u", "1u",
-    "fifth inverter, a sharp edge for MHS and MHV. A slow edge let MHS\n"
-    "go first at 1.7 V, and the loop drove M5 fully on against MHV")
-mos("nmos", column[12], 0, "MI5N", "hold_h", "release", "VSS", "VSS", "1u", "1u",
+mos("pmos", column[12], -300, "MI5P", "hold_h", "release", "VDD", "VDD", "1u", "4u",
+    "fifth inverter, one edge for MHS and MHV. Driven from the slow delay\n"
+    "node, MHS let go first at 1.7 V, and the loop drove M5 fully on against MHV")
+mos("nmos", column[12], 0, "MI5N", "hold_h", "release", "VSS", "VSS", "1u", "4u",
     "fifth inverter, pull-down")
 mos("pmos", column[6], -900, "MHP", "pgate", "hold_n", "VDD", "VDD", "1u", "1u",
     "holds M5 off until the bias is valid and in power-down")
@@ -181,7 +198,7 @@ mos("nmos", column[4], 900, "MHV", "VREF", "hold_h", "VSS", "VSS", "4u", "0.5u",
 # wire loads
 for k, net in enumerate(["nbias", "pbias", "tail", "stage1", "mirror", "zero", "pgate", "top",
                           "pfloat", "nfloat", "pstack", "nstack", "pbias_filter", "ready", "ready_mid",
-                          "hold", "hold_n", "delay", "delay_source", "release", "hold_h"]):
+                          "hold", "hold_n", "delay", "delay_source", "release", "hold_h", "ready_boost", "delay_boost"]):
     twopin("capa.sym", 900 * k, 1500, f"name=Cw{k + 1} m=1 value=5f", net, "VSS", "wire-load estimate")
 
 open(sys.argv[1], "w").write("\n".join(lines) + "\n")
