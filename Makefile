@@ -26,7 +26,7 @@ CORE_CELLS := ptat ctat outleg startup
 # core's layout with its schematic for the extraction
 WHOLE := netlists build/layout/core.gds build/core/core.spice
 
-.PHONY: all netlists typ sweep test pytest signoff pending sizing rules review crossings layout lvs layout-png model-check datasheet clean
+.PHONY: all netlists typ sweep test pytest signoff pending model-check-ss sizing rules review crossings layout lvs layout-png model-check datasheet clean
 
 all: netlists
 
@@ -64,9 +64,13 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest rules signoff
-	$(MAKE) model-check CORNER=ss
+# pytest and the model check run beside the sign-off with make -j3, which
+# keeps them off the sign-off's time in CI
+test: pytest rules signoff model-check-ss
 	$(MAKE) pending
+
+model-check-ss:
+	$(MAKE) model-check CORNER=ss
 
 # design-review runs too long for CI, recorded in doc/design_review.rst
 review: $(WHOLE) build/derived/without_m7_extracted.spice
@@ -83,11 +87,12 @@ review: $(WHOLE) build/derived/without_m7_extracted.spice
 	for range in 0 1; do \
 		signoff sim $(CONFIG) stress --corner ff_hot --at full_range=$$range; \
 	done 2>&1 | tee build/review/dr8.log
+	signoff sim $(CONFIG) lshift_slow --corner tt,ss_cold,ff_hot,ss_cold_hv,ff_rwcs_lv 2>&1 | tee build/review/p4.log
 
 # each block's shortest bench once at the crossings, outside CI (doc/crossings.rst)
 CROSSINGS := ss_cold_hv,ff_rwcs_lv,ff_hot_lv,ss_hot_lv,ff_cold_hv,ss_rbcs_lv,ss_rbcs_hv,ff_rwcs_hv,ff_rwcs_cold_hv
 CROSSING_BENCHES := function vref tc line psrr idd startup stability loadstep ctat_loop ptat headroom \
-	supply_step supply_swing powerdown modes
+	supply_step supply_swing powerdown modes lshift
 crossings: $(WHOLE)
 	@mkdir -p build/review
 	for bench in $(CROSSING_BENCHES); do \

@@ -24,6 +24,10 @@ Vinject vfb vr2 dc 0 ac 1
 Iinject 0 vr2 dc 0 ac 0
 
 .control
+* The op comes from a 100 us transient with the supplies ramped over 10 us,
+* as in the stability bench: a plain op at ss, -40 C, 3.6 V failed with ngspice's
+* KLU solver and found the zero-current state with a tighter time-step control.
+optran 0 0 0 100n 100u 10u
 op
 let idd_ua = -i(Vsupply)*1e6
 if idd_ua > 1

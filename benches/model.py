@@ -23,7 +23,9 @@ SUPPLY_TOP = 3.6
 SUPPLY_BOTTOM = 1.7
 SUPPLY_STEP = 0.1
 RAMP = 10e-6
-RAMP_STOP = 150e-6
+# the tap settles to 0.1% only some 150 us after the ramp at ss, -40 C, 1.7 V,
+# and the filter follows it with some 80 us
+RAMP_STOP = 300e-6
 START_MATCH = 1e-3
 LEAST_CURRENT_UA = 1.0
 TIMEOUT_S = 1800

@@ -5,7 +5,12 @@ Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply VDD 1
 Erange range_drive 0 supply 0 {full_range}
 Rrange range_drive RANGE 1k
-Vdigital digital_supply 0 pwl(0 0 10u {vddd})
+* VDDD keeps its level in the DC sweeps. As a plain pwl source its DC value
+* would be 0 V, where the PD shifter's latch is held by leakage alone, and
+* every point of the sweep then fails Newton, gmin and source stepping and
+* falls back to ngspice's transient op, about a minute a point. So VDDD is up
+* from the start of the ramp, as when the chip's core supply comes first.
+Vdigital digital_supply 0 {vddd}
 Rdigital digital_supply VDDD 1
 Vpd pd_drive 0 0
 Rpd pd_drive PD 1k
@@ -15,8 +20,10 @@ Vlevel supply_level 0 {vdd}
 Bcorner corner_temp 0 v=temper
 
 .control
-* settled VREF after the supply ramp, at the run's temperature
-tran 0.2u 150u 0 0.1u
+* settled VREF after the supply ramp, at the run's temperature. At ss, -40 C
+* and 1.7 V the tap still moves by 0.5% from 100 to 150 us, and the filter
+* follows it with some 80 us, so the ramp runs for 300 us.
+tran 0.2u 300u 0 0.1u
 let last = length(time)-1
 let vref_ramp = v(VREF)[last]
 let idd_ramp_ua = -i(Vsupply)[last]*1e6

@@ -22,19 +22,32 @@ C {lab_pin.sym} 200 -170 0 0 {name=l4 lab=VSS}
 T {8 pF: its kT/C is 23 uV. A larger CF loads the tap
 for longer while the bypass charges it} 240 -200 0 0 0.2 0.2 {}
 T {start-up bypass} 1000 -640 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -400 0 0 {name=Mbn l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -400 0 0 {name=Mbn l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -430 0 1 {name=l5 lab=vtap}
 C {lab_pin.sym} 980 -400 0 0 {name=l6 lab=byp}
 C {lab_pin.sym} 1020 -400 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 1020 -370 0 1 {name=l8 lab=vin}
 T {closed from the moment the core runs until
 the tap has settled, so the 32 us filter
-does not slow the start-up} 1060 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -250 0 0 {name=Mbp l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+does not slow the start-up. 0.5u wide: at 2u
+its channel charge stepped vin by -0.98 mV
+as it opened (ss, -40 C)} 1060 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -250 0 0 {name=Mbp l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -280 0 1 {name=l9 lab=vtap}
 C {lab_pin.sym} 980 -250 0 0 {name=l10 lab=byp_n}
 C {lab_pin.sym} 1020 -250 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 1020 -220 0 1 {name=l12 lab=vin}
+T {turns off first, on the slow edge of byp_n,
+while Mbn still holds vin to the tap} 1060 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -100 0 0 {name=Mbd l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -130 0 1 {name=l55 lab=vin}
+C {lab_pin.sym} 980 -100 0 0 {name=l56 lab=byp_d}
+C {lab_pin.sym} 1020 -100 0 1 {name=l57 lab=VSS}
+C {lab_pin.sym} 1020 -70 0 1 {name=l58 lab=vin}
+T {dummy, drain and source on vin: it turns on just after
+Mbn turns off and takes back Mbn's channel charge.
+0.3u against Mbn's 0.5u left -0.04 mV (ss, -40 C),
+0.25u and 0.2u left -0.07 and -0.10 mV} 1060 -130 0 0 0.2 0.2 {}
 T {bypass delay} 1600 -640 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -400 0 0 {name=Mdc l=16u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -430 0 1 {name=l13 lab=VDD}
@@ -88,6 +101,20 @@ C {lab_pin.sym} 3220 -280 0 1 {name=l43 lab=byp}
 C {lab_pin.sym} 3180 -250 0 0 {name=l44 lab=byp_n}
 C {lab_pin.sym} 3220 -250 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 3220 -220 0 1 {name=l46 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -100 0 0 {name=Mi3p l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -130 0 1 {name=l59 lab=VDD}
+C {lab_pin.sym} 3180 -100 0 0 {name=l60 lab=byp}
+C {lab_pin.sym} 3220 -100 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} 3220 -70 0 1 {name=l62 lab=byp_d}
+T {drives the dummy one gate delay after byp} 3260 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 50 0 0 {name=Mi3n l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 20 0 1 {name=l63 lab=byp_d}
+C {lab_pin.sym} 3180 50 0 0 {name=l64 lab=byp}
+C {lab_pin.sym} 3220 50 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 3220 80 0 1 {name=l66 lab=VSS}
+C {capa.sym} 4500 -300 0 0 {name=Cw5 m=1 value=5f}
+C {lab_pin.sym} 4500 -330 0 1 {name=l67 lab=byp_d}
+C {lab_pin.sym} 4500 -270 0 1 {name=l68 lab=VSS}
 C {capa.sym} 3700 -300 0 0 {name=Cw1 m=1 value=5f}
 C {lab_pin.sym} 3700 -330 0 1 {name=l47 lab=delay}
 C {lab_pin.sym} 3700 -270 0 1 {name=l48 lab=VSS}

@@ -412,6 +412,154 @@ start-up plot of the datasheet.
      - Stretch row ``startup_peak`` from the startup bench at every corner
        (no limit); tests/test_benches.py::test_startup_overshoot.
 
+Review of the landed specification and of the second phase
+-----------------------------------------------------------
+The landed main was tried as a chip would use it, with the supply stepped
+and swept in 1 us, and the second phase of the architecture (supply
+transients, power-down) was reviewed as a plan before it was built. T1 to T5
+come from runs on the landed main (extracted core, schematic mux and buffer).
+P2 to P4 are the plan review's cases that concern this phase; P1 and P5
+belong to the trim and its logic, which are not built yet. Figures in the
+last column are from ``signoff run signoff/lepcurve.toml`` (run R2 below) on
+the extracted core with the schematic shifter, mux, filter and buffer, unless
+the run names another command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and its figure
+   * - T1
+     - The supply falls from 3.6 V to 1.7 V in 1 us (10 pF, both ranges):
+       the core loses its operating point, the tap falls to 20 to 50 mV and
+       VREF with it. VREF is back within 1% after 38 us at tt, 7.8 us at
+       ff_hot, and not within 100 us at ss_cold.
+     - high
+     - Two causes, found in scratch runs of a supply-swing deck on the
+       schematic core (failures.rst, "Core lost on a fast supply fall").
+       pbias and pcas had their capacitance mostly to VSS and lagged the
+       supply, which left pcas 0.43 V too high at 1.7 V; and the start-up
+       pull-up's 80 um2 of PMOS gate sat on ngate and coupled the fall into
+       it (-0.18 V). pbias and pcas now have 1 pF each to VDD (Cpb, Cpc),
+       and the pull-up's gates sit on a node of their own, pu_gate (Mgb, one
+       PTAT unit, into the diode Mgd).
+     - Bench supply_swing (3.6 V to 1.7 V at 150 us, back at 250 us, 1 us
+       edges), rows ``supply_step_full`` @SWING_DEV@,
+       ``supply_step_full_recovery`` @SWING_REC@ and
+       ``supply_step_core_current`` (tap_full never below @TAP_LEAST@ of its
+       settled level, where the zero-current state leaves about 5%).
+   * - T2
+     - The supply rises from 1.7 V to 3.6 V in 1 us: the tap overshoots by
+       82 to 88 mV (about 15%) in the 0.6 V range.
+     - medium
+     - The same lag of pbias and pcas, in the other direction, pushed the
+       mirrors on; Cpb and Cpc hold their gate-source voltage through the
+       edge. The filter between the mux and the buffer (T3) smooths what
+       remains.
+     - The rising edge of the same supply_swing rows.
+   * - T3
+     - A 0.3 V fall from 3.3 V in 1 us dips VREF by 22 mV at tt and 29 mV at
+       ss_cold (0.6 V range), the rejection dip of 19.6 dB at 112 kHz at
+       ss_cold_hv, where the tap itself rejects about 20.5 dB.
+     - high
+     - The kick enters through the drain junctions of the core's output
+       cascodes into the 500 kOhm tap, so filtering the mirror gates made it
+       worse (failures.rst, "Output-leg gates filtered to VDD"). A filter of
+       our own, cells/filter.sch, sits between the mux and the buffer: RF,
+       4 MOhm of rhigh, and CF, 8 pF, a corner near 5 kHz. A transmission
+       gate bypasses RF from the moment the core runs until the tap has
+       settled (a 13 nA copy of the CTAT unit into 1.2 pF, 40 to 110 us),
+       so the start-up row keeps its 100 us. The bypass switch is 0.5u wide,
+       with a dummy on vin that takes back its channel charge (at 2u it
+       stepped vin by -0.98 mV as it opened, failures.rst). The buffer's
+       pgate has 0.5 pF to VDD (CPG).
+     - Bench supply_step, rows ``supply_step_small`` @STEP_DEV@ and
+       ``supply_step_small_recovery`` @STEP_REC@; rows ``psrr_worst``
+       @PSRR_WORST@ and ``psrr_10k_own`` @PSRR_10K@. The start-up row
+       ``startup`` reads @STARTUP@, the load rows and the phase margin
+       @PM@.
+   * - AB6
+     - At ss_cold, 1.7 V, the buffer's own pbias lags nbias by about 18 us,
+       and in that window M5 is fully on with only ML holding it: VREF
+       peaked at 0.392 V (+26%) in the 0.3 V range with the scratch hold of
+       the landed review.
+     - medium
+     - A hold in the buffer: a ready detector (MRP, one MP unit from pbias,
+       against MRN, half an MN unit from nbias) rises only when pbias is
+       valid; until then and in power-down MHP and MHF hold pgate and pfloat
+       at VDD, MHS ties stage1 to the mirror diode, so stage1 waits at its
+       rest, and MHV pulls VREF to VSS. The release runs through a delay and
+       a fifth inverter, so that MHS and MHV let go on one edge.
+     - Row ``startup_peak`` (at most 10% over the final value, every corner,
+       both ranges): @PEAK@. Row ``modes_peak`` @MODES_PEAK@.
+   * - T4
+     - Over 5 seeds at tt, VREF minus vin had a sigma of 2.08 mV against the
+       0.5 mV written beside M2.
+     - low
+     - The comment was wrong. 40 seeds at tt give 1.7 mV, mostly M3 against
+       M4 (1.6 mV) and M12 against M13 (about 1 mV); the pair itself gives
+       0.6 mV. The comments beside M2, M3 and M12 now say so. The sizes stay:
+       at 1.7 mV the buffer's share of the vref row's variance is
+       @T4_SHARE@.
+     - Row ``vref_mismatch`` (40 seeds at tt): @VREF_SIGMA@.
+   * - T5
+     - The drawn core was 366 x 164 um with about half of it empty.
+     - low
+     - The four pull-up devices and their power-down switch stand in a
+       short second PMOS row beside the mirror row, and one procedure
+       (mos_row) places all three MOS rows. The core is now 214.8 x
+       165.6 um (0.036 mm2), with 68 x 78 um kept free for the trim
+       switches.
+     - ``signoff run signoff/core.toml``: SIGNOFF PASS, DRC clean, LVS
+       match, row ``taps_27c`` -8.38% to +3.44%, the layout fault caught;
+       area 35,567 um2.
+   * - P2
+     - 13 pF on pbias_c, to hold it through supply steps, would put a pole
+       at 160 kHz inside the CTAT loop's 1 MHz crossover and leave under 15
+       degrees at ff_hot.
+     - high
+     - pbias_c carries no added capacitor. The supply steps are held by Cpb
+       and Cpc on the PTAT side (T1), by the filter (T3), and by RB and CB,
+       which already filter MC's gate outside the loop (AB5).
+     - Row ``ctat_loop_margin`` (bench ctat_loop, which holds the shifter
+       and the filter too): @CTAT_PM@.
+   * - P3
+     - In power-down, nd floats on Cc near 0.85 V and Minv keeps about
+       0.43 uA for about a second; the start-up pull-up fights the clamps.
+     - high
+     - pd_h pulls nd (Mpdn) and the injector's gate sg (Mpds) to VSS and
+       opens Mpue at the top of the Mpu stack; pd_n pulls pbias and pbias_c
+       to VDD (Mpdb, Mpdc); Mpdg turns the PTAT pair off; the buffer's PD
+       pulls (MPP, MPN, MPR) remove its bias and MHV pulls VREF to VSS; Mdr
+       empties the filter's delay. The power-down bench enters PD from a
+       running transient.
+     - Rows ``pd_current`` @PD_CURRENT@ (goal 1 nA), ``pd_current_own_temp``
+       @PD_OWN@, ``wake_up`` @WAKE@, ``pd_off`` @PD_OFF@.
+   * - P4
+     - (The shifter's part.) A latch shifter keeps pd_h high when VDDD falls
+       after PD, so the IP would stay off with the chip's core supply gone.
+     - medium
+     - cells/lshift.sch is a latch with a release: when VDDD falls with PD
+       high, CK couples the fall into k, MPD conducts once k is 0.6 V below
+       VDD, and MPK (four times CK's current) pulls a up, so the latch
+       settles with out low. MPL's leakage sets the same state at DC. With
+       VDDD at 0 V from the supply ramp on, out is low. Its VDDD current is
+       counted in pd_vddd_current.
+     - Row ``pd_vddd_removed`` (bench modes, VDDD removed in 1 us while PD
+       is high): @VDDD_REMOVED@. Bench lshift, the cell alone, outside CI
+       (``make crossings`` runs it at the crossings): out low within
+       @LSHIFT_REL@ of VDDD falling in 1 us. VDDD falling over 100 us and over
+       2 ms, ``make review`` (bench lshift_slow, schematic shifter alone):
+       out falls with VDDD at @SLOW_RELEASE@. Row ``pd_vddd_current``
+       @PD_VDDD@. Row ``function_without_vddd`` @NO_VDDD@.
+
+The case of AB6 in the table above stands as it was found; the hold is its
+fix. Run R2 is the whole run named in the README's Results, on this design.
+
 Changes after the review
 ------------------------
 Three changes to the architecture were made while the cells were built. They
@@ -436,3 +584,12 @@ have not had a review of their own.
   and the core is drawn and simulated on its extraction. The op benches start
   from a ramped transient and the line and tc sweeps from 3.6 V, because a
   plain op on the extracted core fails at 1.7 V (failures.rst).
+- In the second phase: the pins VDDD and PD, with a level shifter of our own
+  (lshift); power-down switches in every core cell, the filter and the
+  buffer; the filter between the mux and the buffer; the buffer's start-up
+  hold; Cpb, Cpc and the pull-up's own gate node in the core. The level
+  shifter is a latch with a release, where the plan's review asked for no
+  latch shifter: a cross-coupled shifter is a latch by nature, and one
+  without positive feedback draws a standing current from 1.08 V while its
+  input is high. The release is what P4 asks of the cell. These changes have had the review above and the crossings
+  (doc/crossings.rst), but no review by a second reader.

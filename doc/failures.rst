@@ -407,3 +407,60 @@ is current-starved, so it trips near an NMOS threshold at any supply. The
 bypass opens 40 to 110 us after the core starts, and the start-up settles
 within 1% in 66 us at ss_cold (scratch runs of benches/startup.sp on the
 schematic).
+
+TC sweep at VDDD of 0 V
+-----------------------
+With the level shifter in the circuit, one tc run at tt took more than 17
+minutes where it had taken under two. Its DC sweeps read VDDD from a pwl
+source, whose DC value is 0 V, and with VDDD at 0 V the shifter's latch is
+held by leakage alone. Every point of the sweep then failed Newton from the
+point before, gmin stepping and source stepping, and ngspice fell back to its
+transient op: a scratch copy of the deck with two temperatures and three
+supplies took 14 min 52 s. With VDDD held at its level the same copy took
+1 min 6 s, most of it the ramp. The tc decks now keep VDDD at its level from
+the start. The transient benches still ramp VDDD with VDD, and the function
+bench's run at VDDD of 0 V shows that the circuit runs without it.
+
+Charge of the filter's bypass switch
+------------------------------------
+The first whole run with the filter failed the tc bench's own check at
+ss_cold: the sweep's VREF at -40 C lay 0.15% above the VREF that the 150 us
+ramp reached. In a scratch copy of the deck (ss, -40 C, 3.6 V, 0.3 V range)
+vin stepped by -0.98 mV as the bypass opened, and came back through RF and
+CF with a time constant near 80 us, for rhigh at wcs and -40 C. The bypass's
+PMOS turns off first on the slow edge of byp_n while the NMOS still holds vin,
+so the NMOS's channel charge, 2u wide, went into CF alone. At 0.5u the step
+was -0.20 mV, and with a dummy NMOS of 0.3u on vin, turned on one gate delay
+after the switch turns off, -0.04 mV. The settling after the 10 us ramp did
+not change (83.4 and 84.0 us at ss_cold, 0.6 V range, scratch runs of the
+startup deck). In the 0.6 V range at ss_cold and 1.7 V the tap itself still
+moves by 0.5% from 100 to 150 us, and the filter follows it, so the tc and
+model benches now take the settled VREF after a 300 us ramp.
+
+Whole run past an hour
+----------------------
+With the shifter, the filter, the buffer's hold and the new transient benches,
+the first whole run of signoff/lepcurve.toml took 62 minutes on 8 cores, and
+four runs stopped in the solver: one vref seed and one power-down run with
+"timestep too small" on vdd, one stability run whose transient op failed, and
+the model bench's ramp. Of each ngspice run's time, half was the sparse
+matrix's factorisation (a scratch copy of one vref seed: 24.5 of 53.3 s).
+With ngspice's KLU solver (``klu`` in the options of signoff/lepcurve.toml
+and signoff/core.toml) the same copy took 29 s and gave the same VREF to six
+digits. The vref seed that had failed ran through in a scratch copy with
+KLU, and so did the power-down and stability runs (``signoff sim`` of each
+bench at its corner). A wider bound on
+the time step (0.25 and 0.5 us against 0.1 us) saved little beside it.
+
+The next whole run with KLU stopped in three other runs (a tc run at
+ff_rwcs_lv, the model bench's ramp at tt, and the ctat_loop bench's plain op
+at ss_cold_hv), each as the buffer's ready line crossed its inverter's
+threshold some 25 us after the ramp. The ctat_loop bench now takes its op
+from a transient, as the stability bench does. A tighter abstol (1e-13) made
+it worse: eight runs stopped. Scratch copies of six runs that had stopped
+under one setting or another were run with four settings: KLU alone stopped
+in three, the sparse solver in two, and KLU with trtol = 3 or with
+chgtol = 1e-16 in none. trtol = 3 (ngspice's default is 7) bounds the local
+truncation error more tightly and cost 10 to 120% more time in those runs;
+it is in the options of both configurations. Raising the iteration limit of
+a time point (itl4 = 50 and 100) did not help.

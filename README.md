@@ -84,7 +84,8 @@ model's testbench in Icarus, and compares the model with the whole circuit at
 model.error_mv. `make model-check CORNER=ss` fits at ss_cold and runs the same
 testbench in Icarus and in Verilator: VREF at the four temperatures against
 the fit, RANGE changes, a supply dip below 1.7 V, and power-up with RANGE
-unknown (Icarus only, since Verilator is two-state).
+unknown (Icarus only, since Verilator is two-state). The model has no PD or
+VDDD port yet: it follows the circuit with PD low.
 
 ## Results
 
@@ -244,8 +245,8 @@ release device at 1.6u instead of 16u leaves VREF at tt unchanged.
 |---|---|
 | `make typ` | the whole circuit at tt, both ranges, VREF and supply current |
 | `make sweep VDD=1.7` | the benches at every corner with the supply set to VDD |
-| `make test` | pytest, then `signoff run` on each configuration in signoff/, `make model-check CORNER=ss`, then signoff/pending |
-| `make review` | design-review runs outside CI (slow ramp, supply dip, TC without M7, device stress) |
+| `make -j3 test` | `signoff run` on each configuration in signoff/, with pytest and `make model-check CORNER=ss` beside it, then signoff/pending |
+| `make review` | design-review runs outside CI (slow ramp, supply dip, TC without M7, device stress, VDDD removed slowly) |
 | `make crossings` | every block's shortest bench at the nine crossings (review/crossings.toml), outside CI |
 | `make sizing` | the hand sizing of the core and buffer (scripts/sizing.py) |
 | `make layout` | the core's layout, build/layout/core.gds (and core.mag), from layout/core.tcl |
@@ -276,7 +277,7 @@ which the machine image does not ship (`/opt/eda/bin/python3 -m pip install
 matplotlib` once). After that, `make -j2 datasheet` needs no network. It runs
 seven benches at tt, two at a time.
 
-The test command is `make test`, which `.ci/run` calls after installing what it
+The test command is `make -j3 test`, which `.ci/run` calls after installing what it
 needs. In a clean clone on 8 cores with an empty HOME, the whole of `.ci/run`
 took 18 min 16 s. Most of it is signoff/lepcurve.toml, 241 run folders of
 ngspice decks on the extracted core (the planted faults' copies not counted),
