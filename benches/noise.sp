@@ -17,8 +17,10 @@ Cload VREF 0 10p
 
 .control
 * The op comes from a 100 us transient with the supplies ramped over 10 us,
-* because a plain op at 1.7 V fails on the extracted core.
-optran 0 0 0 100n 100u 10u
+* because a plain op at 1.7 V fails on the extracted core. Its steps are
+* 200 ns: with 100 ns the transient op stopped at tt in the 0.6 V range
+* (timestep too small), where 50 and 200 ns ran through.
+optran 0 0 0 200n 100u 10u
 op
 let idd_ua = -i(Vsupply)*1e6
 

@@ -463,4 +463,8 @@ in three, the sparse solver in two, and KLU with trtol = 3 or with
 chgtol = 1e-16 in none. trtol = 3 (ngspice's default is 7) bounds the local
 truncation error more tightly and cost 10 to 120% more time in those runs;
 it is in the options of both configurations. Raising the iteration limit of
-a time point (itl4 = 50 and 100) did not help.
+a time point (itl4 = 50 and 100) did not help. The run in a clean clone with these options
+then stopped once more, in the noise bench's transient op at tt in the
+0.6 V range with 100 ns steps. Scratch copies with 50 and 200 ns steps ran
+through, and the noise bench now steps by 200 ns; its ten runs gave the same
+figures as before (``signoff sim signoff/lepcurve.toml noise``).
