@@ -18,8 +18,15 @@ runs every bench below at all nine. The ninth, ff_rwcs_cold_hv (ff devices,
 rhigh and cap wcs, -40 C, 3.6 V), was added when the class-AB buffer kept the
 core's injector firing there (AB5 in design_review.rst).
 
-Results
--------
+Results before the second phase
+-------------------------------
+The table below was not run again on the final design: it is from ``make
+crossings`` on the design before the level shifter, the filter, the buffer's
+start-up hold and the core's supply-step changes (Cpb, Cpc, pu_gate). The
+benches of the second phase and the start-up bench were run at the crossings
+on the final design (next section); the other benches were not, for want of
+time, and stay to be run again there.
+
 Every figure is from ``make crossings`` (``signoff sim review/crossings.toml
 BENCH --corner ...``, 29 min on 8 cores) on the extracted core with the
 schematic mux and the floating class-AB buffer, without mismatch. Each cell

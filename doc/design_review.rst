@@ -420,7 +420,7 @@ transients, power-down) was reviewed as a plan before it was built. T1 to T5
 come from runs on the landed main (extracted core, schematic mux and buffer).
 P2 to P4 are the plan review's cases that concern this phase; P1 and P5
 belong to the trim and its logic, which are not built yet. Figures in the
-last column are from ``signoff run signoff/lepcurve.toml`` (run R2 below) on
+last column are from the whole ``signoff run signoff/lepcurve.toml`` of ``.ci/run`` in a clean clone, on
 the extracted core with the schematic shifter, mux, filter and buffer, unless
 the run names another command.
 
@@ -448,9 +448,9 @@ the run names another command.
        and the pull-up's gates sit on a node of their own, pu_gate (Mgb, one
        PTAT unit, into the diode Mgd).
      - Bench supply_swing (3.6 V to 1.7 V at 150 us, back at 250 us, 1 us
-       edges), rows ``supply_step_full`` @SWING_DEV@,
-       ``supply_step_full_recovery`` @SWING_REC@ and
-       ``supply_step_core_current`` (tap_full never below @TAP_LEAST@ of its
+       edges), rows ``supply_step_full`` (VREF at most 0.53% off, ff_hot, 0.3 V range),
+       ``supply_step_full_recovery`` (1.38 us) and
+       ``supply_step_core_current`` (tap_full never below 74.4% of its
        settled level, where the zero-current state leaves about 5%).
    * - T2
      - The supply rises from 1.7 V to 3.6 V in 1 us: the tap overshoots by
@@ -477,11 +477,11 @@ the run names another command.
        with a dummy on vin that takes back its channel charge (at 2u it
        stepped vin by -0.98 mV as it opened, failures.rst). The buffer's
        pgate has 0.5 pF to VDD (CPG).
-     - Bench supply_step, rows ``supply_step_small`` @STEP_DEV@ and
-       ``supply_step_small_recovery`` @STEP_REC@; rows ``psrr_worst``
-       @PSRR_WORST@ and ``psrr_10k_own`` @PSRR_10K@. The start-up row
-       ``startup`` reads @STARTUP@, the load rows and the phase margin
-       @PM@.
+     - Bench supply_step, rows ``supply_step_small`` (at most 0.59%, ff_rwcs_lv, 0.3 V range) and
+       ``supply_step_small_recovery`` (1.37 us); rows ``psrr_worst``
+       (at least 33.6 dB, ff_rwcs_lv, 0.3 V range, at 1.1 MHz) and ``psrr_10k_own`` (at least 44.1 dB, ss_cold, 0.6 V range). The start-up row
+       ``startup`` reads at most 83.8 us (ss_cold, 0.6 V range), the load rows and the phase margin
+       at least 57.1 deg (ff_hot, 20 pF); load recovery 4.08 us and droop 99.9 mV (ff_rwcs_lv, 0.3 V range).
    * - AB6
      - At ss_cold, 1.7 V, the buffer's own pbias lags nbias by about 18 us,
        and in that window M5 is fully on with only ML holding it: VREF
@@ -495,7 +495,7 @@ the run names another command.
        rest, and MHV pulls VREF to VSS. The release runs through a delay and
        a fifth inverter, so that MHS and MHV let go on one edge.
      - Row ``startup_peak`` (at most 10% over the final value, every corner,
-       both ranges): @PEAK@. Row ``modes_peak`` @MODES_PEAK@.
+       both ranges): at most 4.58% (ss_cold_hv, 0.3 V range), where the datasheet plot of the landed main showed VREF near 0.82 V at tt. Row ``modes_peak`` (at most 4.00%, ss_cold_hv, 0.6 V range).
    * - T4
      - Over 5 seeds at tt, VREF minus vin had a sigma of 2.08 mV against the
        0.5 mV written beside M2.
@@ -504,8 +504,8 @@ the run names another command.
        M4 (1.6 mV) and M12 against M13 (about 1 mV); the pair itself gives
        0.6 mV. The comments beside M2, M3 and M12 now say so. The sizes stay:
        at 1.7 mV the buffer's share of the vref row's variance is
-       @T4_SHARE@.
-     - Row ``vref_mismatch`` (40 seeds at tt): @VREF_SIGMA@.
+       about 18% of the vref row's variance in the 0.3 V range (1.7 mV of 4.0 mV) and 6% in the 0.6 V range (of 6.7 mV).
+     - Row ``vref_mismatch`` (40 seeds at tt): sigma 1.35% (0.3 V range) and 1.13% (0.6 V range).
    * - T5
      - The drawn core was 366 x 164 um with about half of it empty.
      - low
@@ -526,7 +526,7 @@ the run names another command.
        and Cpc on the PTAT side (T1), by the filter (T3), and by RB and CB,
        which already filter MC's gate outside the loop (AB5).
      - Row ``ctat_loop_margin`` (bench ctat_loop, which holds the shifter
-       and the filter too): @CTAT_PM@.
+       and the filter too): at least 49.3 deg (ff_hot).
    * - P3
      - In power-down, nd floats on Cc near 0.85 V and Minv keeps about
        0.43 uA for about a second; the start-up pull-up fights the clamps.
@@ -537,8 +537,8 @@ the run names another command.
        pulls (MPP, MPN, MPR) remove its bias and MHV pulls VREF to VSS; Mdr
        empties the filter's delay. The power-down bench enters PD from a
        running transient.
-     - Rows ``pd_current`` @PD_CURRENT@ (goal 1 nA), ``pd_current_own_temp``
-       @PD_OWN@, ``wake_up`` @WAKE@, ``pd_off`` @PD_OFF@.
+     - Rows ``pd_current`` (at most 0.58 nA, ff_hot) (goal 1 nA), ``pd_current_own_temp``
+       (10.4 nA at ff_hot, 125 C; at most 0.10 nA at the other corners), ``wake_up`` (at most 85.5 us, ss_cold, 0.6 V range), ``pd_off`` (at most 0.15 us).
    * - P4
      - (The shifter's part.) A latch shifter keeps pd_h high when VDDD falls
        after PD, so the IP would stay off with the chip's core supply gone.
@@ -550,15 +550,15 @@ the run names another command.
        VDDD at 0 V from the supply ramp on, out is low. Its VDDD current is
        counted in pd_vddd_current.
      - Row ``pd_vddd_removed`` (bench modes, VDDD removed in 1 us while PD
-       is high): @VDDD_REMOVED@. Bench lshift, the cell alone, outside CI
+       is high): at most 84.0 us (ss_cold, 0.6 V range). Bench lshift, the cell alone, outside CI
        (``make crossings`` runs it at the crossings): out low within
-       @LSHIFT_REL@ of VDDD falling in 1 us. VDDD falling over 100 us and over
+       1.46 us (``signoff sim signoff/lepcurve.toml lshift --corner tt,ss_cold,ff_hot,ss_cold_hv,ff_rwcs_lv``) of VDDD falling in 1 us. VDDD falling over 100 us and over
        2 ms, ``make review`` (bench lshift_slow, schematic shifter alone):
-       out falls with VDDD at @SLOW_RELEASE@. Row ``pd_vddd_current``
-       @PD_VDDD@. Row ``function_without_vddd`` @NO_VDDD@.
+       out falls with VDDD at 0.09 to 0.42 V at the five corners. Row ``pd_vddd_current``
+       (at most 0.0001 nA; the cell alone, bench lshift: at most 0.023 nA at ff_hot). Row ``function_without_vddd`` (-0.69%, tt, 0.6 V range).
 
 The case of AB6 in the table above stands as it was found; the hold is its
-fix. Run R2 is the whole run named in the README's Results, on this design.
+fix.
 
 Changes after the review
 ------------------------

@@ -89,46 +89,62 @@ VDDD port yet: it follows the circuit with PD low.
 
 ## Results
 
-Every figure below is from `signoff run signoff/lepcurve.toml`, with the core
-drawn and simulated on its C-only extraction and the mux and buffer on their
-schematics. Only the last line compares the model. The corners are tt (3.3 V, 27 C),
-ss_cold (ss, 1.7 V, -40 C), ff_hot (ff, 3.6 V, 125 C), and two crossings kept
-as corners: ss_cold_hv (ss, 3.6 V, -40 C) and ff_rwcs_lv (ff devices with
+Every figure below is from one whole `signoff run signoff/lepcurve.toml`, the
+one that `.ci/run` made in a clean clone (see Datasheet below for its time),
+with the core drawn and simulated on its C-only extraction and the level
+shifter, the mux, the filter and the buffer on their schematics. Only the
+model's line compares the model. The corners are tt (3.3 V, 27 C), ss_cold
+(ss, 1.7 V, -40 C), ff_hot (ff, 3.6 V, 125 C), and two crossings kept as
+corners: ss_cold_hv (ss, 3.6 V, -40 C) and ff_rwcs_lv (ff devices with
 high-ohmic rhigh, 1.7 V, 27 C). The worst value over the corners and both
 ranges is given.
 
 | figure | limit | result | where |
 |---|---|---|---|
-| VREF error, whole circuit from a ramp | +-10% | -0.88% at tt, -8.57% to +3.46% over the corners | function |
-| VREF at 27 C, every corner, 1.7 and 3.6 V | +-10% | -8.68% (ff_rwcs_lv, 3.6 V) to +3.22% | vref |
+| VREF error, whole circuit from a ramp | +-10% | -0.88% at tt, -8.57% to +3.44% over the corners | function |
+| VREF error with VDDD at 0 V | +-10% | -0.69% (tt, 0.6 V range) | function |
+| VREF at 27 C, every corner, 1.7 and 3.6 V | +-10% | -8.68% (ff_rwcs_lv, 3.6 V) to +3.21% | vref |
 | box TC at tt, 3.3 V | 80 ppm/C | 13.3 ppm/C (stretch goal 30 met) | tc |
 | box TC, every corner and supply | 150 ppm/C | 109 ppm/C (ff_hot, 3.6 V) | tc |
-| VREF mismatch at tt, 40 fixed seeds | sigma 3% | 1.41% (0.3 V), 1.20% (0.6 V) | vref |
+| VREF mismatch at tt, 40 fixed seeds | sigma 3% | 1.35% (0.3 V), 1.13% (0.6 V) | vref |
 | line regulation, 1.7 to 3.6 V | 2 %/V | 0.095 %/V | line |
-| PSRR at 10 kHz | 30 dB | 35.4 dB (ss_cold, 0.6 V) | psrr |
-| supply current at tt, 3.3 V | 25 uA | 14.7 uA (17.3 uA at 125 C) | idd |
-| settling to 1% after a 10 us ramp | 100 us | 34.4 us (ss_cold, 0.6 V) | startup |
-| settling after the ramp, ff_rwcs_lv at -40 C and 3.6 V | 100 us (own row) | 22.7 us | startup |
-| highest VREF after the ramp (AB6) | none (own row, recorded) | 0.946 V (ss_cold, 0.6 V range), 0.819 V at tt (0.3 V range) | startup |
-| buffer phase margin, 2 to 20 pF | 45 deg | 58.4 deg (ff_hot, 20 pF) | stability |
-| load step, 10 uA for 2 us, back within 0.1% | 5 us (own row) | 3.50 us (ff_rwcs_lv) | loadstep |
-| load step droop | 150 mV (own row) | 80.1 mV (ff_rwcs_lv, 0.6 V), VREF never below 0.19 V | loadstep |
-| CTAT copy loop phase margin (schematic) | 45 deg | 49.8 deg (ff_hot) | ctat_loop |
-| model against the whole circuit, -40 to 125 C | 1.5 mV | 0.058 mV (ff_hot) | model |
+| PSRR at 10 kHz | 30 dB (own row 40 dB) | 44.1 dB (ss_cold, 0.6 V) | psrr |
+| smallest PSRR, 10 Hz to 10 MHz | 30 dB (own row) | 33.6 dB (ff_rwcs_lv, 0.3 V, at 1.1 MHz) | psrr |
+| supply current at tt, 3.3 V | 25 uA | 15.0 uA (17.7 uA at 125 C) | idd |
+| settling to 1% after a 10 us ramp | 100 us | 83.8 us (ss_cold, 0.6 V) | startup |
+| settling after the ramp, ff_rwcs_lv at -40 C and 3.6 V | 100 us (own row) | 45.3 us | startup |
+| highest VREF after the ramp over its final value | 10% (own row) | 4.58% (ss_cold_hv, 0.3 V) | startup |
+| buffer phase margin, 2 to 20 pF | 45 deg | 57.1 deg (ff_hot, 20 pF) | stability |
+| load step, 10 uA for 2 us, back within 0.1% | 5 us (own row) | 4.08 us (ff_rwcs_lv) | loadstep |
+| load step droop | 150 mV (own row) | 99.9 mV (ff_rwcs_lv, 0.3 V), VREF never below 0.174 V | loadstep |
+| 0.3 V supply step in 1 us, largest VREF deviation | 1% (own row) | 0.59% (ff_rwcs_lv, 0.3 V) | supply_step |
+| the same, back within 0.1% | 20 us (own row) | 1.37 us | supply_step |
+| 3.6 to 1.7 V and back in 1 us, VREF from 2 us after each edge | +-10% (own row) | 0.53% (ff_hot, 0.3 V) | supply_swing |
+| the same, back within 1% | 20 us (own row) | 1.38 us | supply_swing |
+| the same, lowest tap_full against its settled level | at least 50% (own row) | 74.4% (ss_cold) | supply_swing |
+| VDD current in power-down, 27 C | 10 nA (goal 1 nA) | 0.58 nA (ff_hot), goal met | powerdown |
+| VDD current in power-down at the corner's temperature | none (recorded) | 10.4 nA at 125 C (ff_hot), at most 0.10 nA elsewhere | powerdown |
+| VDDD current of the level shifter | 1 nA | 0.0001 nA | powerdown |
+| wake-up, PD falling to VREF within 1% | 100 us | 85.5 us (ss_cold, 0.6 V) | powerdown |
+| PD rising to VREF below 10 mV | 10 us | 0.15 us | powerdown |
+| PD held through the ramp, then released | 100 us | 84.1 us (ss_cold) | modes |
+| 1 us PD pulse while running | 100 us | 72.4 us (ss_cold) | modes |
+| RANGE changed while powered down | 100 us | 84.6 us (ss_cold) | modes |
+| VDDD removed while PD is high | 100 us | 84.0 us (ss_cold) | modes |
+| highest VREF after any release of PD | 10% | 4.00% (ss_cold_hv, 0.6 V) | modes |
+| CTAT copy loop phase margin | 45 deg | 49.3 deg (ff_hot) | ctat_loop |
+| model against the whole circuit, -40 to 125 C | 1.5 mV | 0.084 mV (ff_hot) | model |
 
-`make signoff` (signoff/core.toml, then signoff/lepcurve.toml) took 15 min 53 s
-on 8 cores, and both runs end in SIGNOFF PASS, with the planted faults caught.
-The buffer's output stage is class AB: a floating pair between M5's gate and
-stage1 drives both output devices (C9 and AB1 to AB6 in
-doc/design_review.rst), and RB with CB filters MC's gate from the core's
-pbias_c. At tt the function row reads 0.29737 V and 0.59589 V at 14.5 and
-14.7 uA (`make typ` runs the same bench). On the way up from the ramp VREF
-overshoots, because the buffer's bias comes up some microseconds after its
-input (AB6); no limit bounds it, and the row startup_peak records it. The
-corners of the specification's ranges that are not corners of the run were
-each run once with every block's shortest bench (doc/crossings.rst).
-The design review's runs and the project's own rows are in
-doc/design_review.rst, and the failures met on the way in doc/failures.rst.
+`make signoff` (signoff/core.toml, then signoff/lepcurve.toml) ends in SIGNOFF PASS for both, with the planted faults caught. At tt the function row reads 0.29737 V and 0.59589 V at 14.8 and 15.0 uA (`make typ` runs the same
+bench). The filter between the mux and the buffer (4 MOhm, 8 pF) and 1 pF
+from pbias and pcas to VDD hold VREF through the supply steps (T1 to T3 in
+doc/design_review.rst); a hold in the buffer keeps M5 off until its bias is
+valid, which bounds the start-up peak (AB6). The start-up is slowest at
+ss_cold, where the core itself takes some 80 us to settle; to 0.1% VREF takes
+about 160 us there, because the filter follows the tap (a scratch copy of the
+tc deck's ramp at ss_cold, 0.6 V range). The design review's
+runs and the project's own rows are in doc/design_review.rst, the crossings
+in doc/crossings.rst, and the failures met on the way in doc/failures.rst.
 
 ### Noise and supply rejection
 
@@ -136,42 +152,42 @@ benches/noise.sp runs a .noise analysis of the whole circuit at VREF, with a
 10 pF load, from 0.1 Hz to 100 kHz, and benches/noise.py reads the spectra
 that it writes. The 0.1 to 10 Hz peak to peak is taken as 6.6 times the rms of
 that band. benches/psrr.sp sweeps the supply from 10 Hz to 10 MHz and gives the
-rejection at 10 kHz and the smallest rejection over the sweep. These figures
-have no limit. They are recorded as goals for the datasheet. The table below
-comes from `make signoff` (benches noise and psrr of
-signoff/lepcurve.toml), with the core extracted (C only) and the mux and the
-buffer on their schematics.
+rejection at 10 kHz and the smallest rejection over the sweep. The noise
+figures are goals; the rms from 10 Hz to 100 kHz has a bound of 50 uV in the
+0.3 V range and 100 uV in the 0.6 V range, judged at tt. The table below comes
+from the whole run of `.ci/run` (benches noise and psrr of
+signoff/lepcurve.toml), with the core extracted (C only) and the other blocks
+on their schematics.
 
 | figure | tt, 0.3 V | tt, 0.6 V | ss_cold, 0.3 V | ss_cold, 0.6 V |
 |---|---|---|---|---|
-| noise density at 1 kHz (nV/sqrt(Hz)) | 415 | 737 | 434 | 795 |
-| noise from 0.1 to 10 Hz, peak to peak (uV) | 184 | 327 | 191 | 351 |
-| noise from 10 Hz to 100 kHz, rms (uV) | 91.3 | 168 | 99.3 | 181 |
-| rhigh share of the 10 Hz to 100 kHz noise power | 21.6% | 20.7% | 19.3% | 17.8% |
-| PSRR at 10 kHz (dB) | 44.4 | 38.5 | 41.3 | 35.4 |
-| smallest PSRR from 10 Hz to 10 MHz (dB) | 24.6 at 178 kHz | 19.9 at 158 kHz | 25.2 at 112 kHz | 20.7 at 100 kHz |
+| noise density at 1 kHz (nV/sqrt(Hz)) | 481 | 749 | 434 | 793 |
+| noise from 0.1 to 10 Hz, peak to peak (uV) | 185 | 327 | 191 | 351 |
+| noise from 10 Hz to 100 kHz, rms (uV) | 44.9 | 63.4 | 67.8 | 99.7 |
+| rhigh share of the 10 Hz to 100 kHz noise power | 24.4% | 17.6% | 16.8% | 15.1% |
+| PSRR at 10 kHz (dB) | 66.6 | 59.1 | 48.6 | 44.1 |
+| smallest PSRR from 10 Hz to 10 MHz (dB) | 34.8 at 1.6 MHz | 35.1 at 1.6 MHz | 34.8 at 1.6 MHz | 34.9 at 1.6 MHz |
 
-Over all five corners the smallest rejection is 23.9 dB (0.3 V range) and
-19.6 dB (0.6 V range), both at ss_cold_hv, between 100 and 224 kHz. It lies
-where the buffer's loop gain has fallen near one, so the buffer passes what
-reaches its input: in the 0.6 V range the tap itself rejects about 20.5 dB at
-100 kHz (a scratch copy of the psrr deck at ss_cold with the tap probed,
-not kept). A capacitor from
-stage1 to M5's gate, the class-AB drive that came before the floating pair,
-let supply ripple onto M5 and gave 14.2 dB at 1.4 MHz at ss_cold
-(doc/failures.rst).
+The filter takes the 10 Hz to 100 kHz noise at tt from 91.3 and 168 uV
+(before it) to 44.9 and 63.4 uV. At ss_cold both ranges stand above their
+goals' bounds (67.8 and 99.7 uV against 50 and 100 uV), which the goals,
+judged at tt, do not show; the 0.6 V range there is within 0.3 uV of its
+bound. Over all five corners the smallest rejection is 33.6 dB (ff_rwcs_lv,
+0.3 V range, at 1.1 MHz), above the buffer's loop bandwidth, where the filter
+has already taken out what the tap passes. Before the filter it was 19.6 dB
+near 100 kHz (T3 in doc/design_review.rst).
 
-In every one of these runs the largest contributor is M4 of the PTAT cell, the
-PMOS on the pbias side of the PTAT mirror (x75 in the extraction), with 17 to
-21% of the 10 Hz to 100 kHz noise power. The two units of the CTAT cell's Mp
-mirror (x224 and x74) follow with 8 to 11% each. The extracted core has flat
-device names, so the script prints each contributor's nets too. The 0.6 V
-range is noisier than the 0.3 V range by about the ratio of its tap.
+At tt in the 0.3 V range the largest contributors are the buffer's M4 and M3
+(12.0% and 11.9% of the 10 Hz to 100 kHz noise power); in the 0.6 V range and
+at ss_cold it is M4 of the PTAT cell, the PMOS on the pbias side of the PTAT
+mirror (x64 in the extraction), with 13 to 17%, followed by the units of the
+CTAT cell's Mp mirror or by the CTAT loop's NMOS whose gate is on vr2. The extracted core has flat device
+names, so the script prints each contributor's nets too.
 
 The kit gives some fully-on MOS switches negative thermal noise, which would
 make .noise read low. The on switches of the mux (MN3 in the 0.6 V range, MN4
 in the 0.3 V range) read 3.6 and 3.5 uV rms from 10 Hz to 100 kHz at tt in
-the same run, both positive, and benches/noise.py refuses a spectrum with a
+the run before the filter was added, both positive, and benches/noise.py refuses a spectrum with a
 negative or nan value.
 
 ## Layout
@@ -231,9 +247,9 @@ The second fault lies in the buffer, a block that the model bench fits, so
 the model follows it: its buffer offset at 27 C moves from -1.15 mV to
 -77.2 mV in the 0.3 V range, and its VREF from 0.2974 V to 0.2213 V, while the
 model error stays at 0.050 mV (`signoff sim signoff/lepcurve.toml model
---corner tt` on a patched copy; the unpatched figures are from `make
-signoff`). The VREF errors in the table are from the faults check of `make
-signoff`. Two other slips were tried, with the class-A buffer of the first
+--corner tt` on a patched copy, with the buffer as it was before its
+start-up hold; that run was not repeated since). The VREF errors in the table
+are from the faults check of the whole run of `.ci/run`. Two other slips were tried, with the class-A buffer of the first
 cut, and no row catches them. M7 drawn ten times wider (5u) moves the box TC
 at tt from 15.4 to 74.7 ppm/C, under the 80 ppm/C of tc_typ, and improves ff_hot (56.6 ppm/C),
 while the model's M7 term at 125 C grows from 0.91 to 8.26 mV. The start-up's
@@ -277,20 +293,27 @@ which the machine image does not ship (`/opt/eda/bin/python3 -m pip install
 matplotlib` once). After that, `make -j2 datasheet` needs no network. It runs
 seven benches at tt, two at a time.
 
-The test command is `make -j3 test`, which `.ci/run` calls after installing what it
-needs. In a clean clone on 8 cores with an empty HOME, the whole of `.ci/run`
-took 18 min 16 s. Most of it is signoff/lepcurve.toml, 241 run folders of
-ngspice decks on the extracted core (the planted faults' copies not counted),
-where the ops started from a ramped transient and the tc sweeps that walk the
-supply down at every temperature take the longest.
+The test command is `make -j3 test`, which `.ci/run` calls after installing
+what it needs and after `make typ`. In a clean clone on 8 cores with an empty
+HOME, the whole of `.ci/run` took 30 min 9 s, and the spec check of `signoff
+run signoff/lepcurve.toml` alone 28 min 23 s of it (a run of `make crossings`
+at the lowest priority waited beside it). That is over the 30 minutes that CI
+is meant to take: the second phase added the shifter, the filter and
+the buffer's hold to every run, and five transient benches of 250 to 750 us
+at every corner and in both ranges, and the runs now need trtol = 3 to get
+through the start-up events (doc/failures.rst, "Whole run past an hour").
+KLU halved the time of each run, and pytest and the model check run beside
+the sign-off. The vref row's 80 mismatch runs, the stability bench's 30
+points and the transient benches take most of the time; no row has been
+moved out of CI to shorten it.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics (buffer.sch is written by buffer_sch.py) |
+| cells/ | leaf cells as xschem schematics: ptat, ctat, outleg and startup (the core), mux, filter, buffer (written by buffer_sch.py) and lshift, the PD level shifter |
 | spice/ | `core` and `lepcurve`, hand-written SPICE above the cells |
-| benches/ | ngspice testbenches, one per figure |
+| benches/ | ngspice testbenches, one per figure, and the scripts that read the transient, noise, stress and model runs |
 | signoff/ | the configurations (lepcurve, core), the copy of the locked limits, the pending list |
 | layout/ | core.tcl, the Magic script that draws the core |
 | review/ | the configuration of the crossings, outside CI |
