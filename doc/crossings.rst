@@ -18,6 +18,40 @@ runs every bench below at all nine. The ninth, ff_rwcs_cold_hv (ff devices,
 rhigh and cap wcs, -40 C, 3.6 V), was added when the class-AB buffer kept the
 core's injector firing there (AB5 in design_review.rst).
 
+Second phase at the crossings
+-----------------------------
+The supply-step, supply-swing and power-down benches were run on the final
+design at all nine crossings (``make crossings
+CROSSING_BENCHES="supply_step powerdown supply_swing modes startup lshift"``,
+``signoff sim review/crossings.toml BENCH --corner ...``), on the extracted
+core with the schematic shifter, mux, filter and buffer, without mismatch.
+The run of the modes, startup and lshift benches at the crossings had not
+ended when this table was typed out from the values of the three that had,
+and its figures are not here. Each cell is the worst over both ranges.
+
+=========================  =====  ======  ======  ======  ======  ======  ======  ======  ======  ======
+figure                     limit  ss      ff      ff      ss      ff      ss      ss      ff      ff
+                                  cold    rwcs    hot     hot     cold    rbcs    rbcs    rwcs    rwcs
+                                  3.6 V   1.7 V   1.7 V   1.7 V   3.6 V   1.7 V   3.6 V   3.6 V   cold
+                                                                                                  3.6 V
+=========================  =====  ======  ======  ======  ======  ======  ======  ======  ======  ======
+0.3 V step, deviation (%)  1      0.319   0.590   0.407   0.575   0.231   0.261   0.219   0.515   0.412
+0.3 V step, recovery (us)  20     1.20    1.37    1.24    1.42    1.08    1.16    1.09    2.86    1.25
+swing, deviation (%)       10     0.382   0.515   0.527   0.389   0.613   0.533   0.533   0.515   0.455
+swing, recovery (us)       20     1.26    1.38    1.23    1.39    1.15    1.15    1.15    1.38    1.31
+swing, lowest tap (%)      50     74.4    78.6    85.2    83.8    76.9    82.9    82.9    78.6    74.0
+PD current, 27 C (nA)      10     0.059   0.189   0.183   0.181   0.577   0.182   0.054   0.582   0.582
+PD current, own temp (nA)  none   -0.006  0.104   6.04    2.31    0.180   0.103   0.025   0.559   0.184
+VDDD current (nA)          1      0.0000  0.0001  0.0001  0.0000  0.0001  0.0000  0.0000  0.0001  0.0001
+wake-up (us)               100    46.6    62.4    31.1    54.2    31.6    47.0    33.6    46.1    56.0
+PD to VREF off (us)        10     0.055   0.136   0.165   0.220   0.043   0.171   0.065   0.055   0.045
+=========================  =====  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+Every row meets its limit at every crossing. The power-down current at the
+corner's own temperature is largest at ff, 125 C and 1.7 V (6.0 nA); it is
+10.4 nA at ff_hot (3.6 V), a corner of signoff/lepcurve.toml. A figure of a
+few pA below zero is the solver's own error at leakage levels.
+
 Results before the second phase
 -------------------------------
 The table below was not run again on the final design: it is from ``make
