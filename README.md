@@ -169,10 +169,9 @@ on their schematics.
 | smallest PSRR from 10 Hz to 10 MHz (dB) | 34.8 at 1.6 MHz | 35.1 at 1.6 MHz | 34.8 at 1.6 MHz | 34.9 at 1.6 MHz |
 
 The filter takes the 10 Hz to 100 kHz noise at tt from 91.3 and 168 uV
-(before it) to 44.9 and 63.4 uV. At ss_cold both ranges stand above their
-goals' bounds (67.8 and 99.7 uV against 50 and 100 uV), which the goals,
-judged at tt, do not show; the 0.6 V range there is within 0.3 uV of its
-bound. Over all five corners the smallest rejection is 33.6 dB (ff_rwcs_lv,
+(before it) to 44.9 and 63.4 uV. At ss_cold the 0.3 V range stands above its
+goal's bound (67.8 against 50 uV) and the 0.6 V range 0.3 uV under its own
+(99.7 against 100 uV), which the goals, judged at tt, do not show. Over all five corners the smallest rejection is 33.6 dB (ff_rwcs_lv,
 0.3 V range, at 1.1 MHz), above the buffer's loop bandwidth, where the filter
 has already taken out what the tap passes. Before the filter it was 19.6 dB
 near 100 kHz (T3 in doc/design_review.rst).
