@@ -591,5 +591,7 @@ have not had a review of their own.
   shifter is a latch with a release, where the plan's review asked for no
   latch shifter: a cross-coupled shifter is a latch by nature, and one
   without positive feedback draws a standing current from 1.08 V while its
-  input is high. The release is what P4 asks of the cell. These changes have had the review above and the crossings
-  (doc/crossings.rst), but no review by a second reader.
+  input is high. The release is what P4 asks of the cell. These changes have had the review above and the crossings of the
+  supply-step, supply-swing and power-down benches (doc/crossings.rst), but
+  no review by a second reader, and the other benches have not been run at
+  the crossings on them.
