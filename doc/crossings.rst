@@ -25,9 +25,8 @@ design at all nine crossings (``make crossings
 CROSSING_BENCHES="supply_step powerdown supply_swing modes startup lshift"``,
 ``signoff sim review/crossings.toml BENCH --corner ...``), on the extracted
 core with the schematic shifter, mux, filter and buffer, without mismatch.
-The run of the modes, startup and lshift benches at the crossings had not
-ended when this table was typed out from the values of the three that had,
-and its figures are not here. Each cell is the worst over both ranges.
+The table was typed out from the values of those three benches; the
+mode-change bench follows below it. Each cell is the worst over both ranges.
 
 =========================  =====  ======  ======  ======  ======  ======  ======  ======  ======  ======
 figure                     limit  ss      ff      ff      ss      ff      ss      ss      ff      ff
@@ -46,6 +45,16 @@ VDDD current (nA)          1      0.0000  0.0001  0.0001  0.0000  0.0001  0.0000
 wake-up (us)               100    46.6    62.4    31.1    54.2    31.6    47.0    33.6    46.1    56.0
 PD to VREF off (us)        10     0.055   0.136   0.165   0.220   0.043   0.171   0.065   0.055   0.045
 =========================  =====  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+The mode-change bench then ran at the crossings too. Seventeen of its 18
+runs ran through: every case is back within 1% in at most 63.4 us (PD held
+through the ramp at ff_rwcs_lv, 0.3 V range), and the highest VREF after a
+release is 4.00% over its final value (ss_cold_hv, 0.6 V range). The run at
+ff, -40 C, 3.6 V in the 0.6 V range stopped at 413 us with "timestep too
+small" on vdd, 13 us after PD was released with the new RANGE, the same kind
+of start-up event of the buffer's hold that doc/failures.rst describes, so
+that crossing has no mode-change figures. The startup and lshift benches had
+not run at the crossings when this was written.
 
 Every row meets its limit at every crossing. The power-down current at the
 corner's own temperature is largest at ff, 125 C and 1.7 V (6.0 nA); it is
