@@ -223,10 +223,11 @@ another command. doc/crossings.rst has the crossing runs in full.
        pull-up current) of 9.0 at ss_cold_hv, 15.5 at tt and up to 303 at
        ss_cold. Its gate still sees VDD - V(ngate), 3.30 V at ff_hot.
    * - C5
-     - tc.sp and tc_without_m7.sp took index 13 of the sweep, 25 C, as 27 C.
+     - The tc and tc_without_m7 benches took index 13 of the sweep, 25 C, as
+       27 C.
      - low
-     - tc.sp starts its sweeps at 27 C. tc_without_m7.sp runs a one-point
-       sweep at 27 C.
+     - tc.sp starts its sweeps at 27 C, and the tc_without_m7 bench runs
+       the same deck with M7 taken out.
      - Test ``test_tc_takes_27c_exactly`` (a 5000 ppm/C stand-in), which
        the old decks fail.
    * - C6

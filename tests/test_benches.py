@@ -13,10 +13,10 @@ DEFAULTS = dict(vdd=3.3, vddd=1.2, full_range=1, cload="10p", slope_ppm=0, bow=0
                 supply_gain=0.01, range_gain=0, tap_gain=0.005, pole_hz=1e9, ramp_shift=0)
 
 
-def run_bench(tmp_path, bench, standin, top="lepcurve", **params):
-    """Runs benches/BENCH.sp with the stand-in in place of the circuit; returns figures and log."""
+def run_bench(tmp_path, bench, standin, top="lepcurve", deck=None, **params):
+    """Runs benches/BENCH.sp, or DECK, with the stand-in in place of the circuit; returns figures and log."""
     values = dict(DEFAULTS, **params)
-    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    lines = Path(deck or ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith((".include spice/", ".include build/"))]
     circuit = (CASES / standin).read_text().replace(".subckt lepcurve ", f".subckt {top} ")
     deck = [lines[0], ".param " + " ".join(f"{k}={v}" for k, v in values.items()), circuit, *body]
@@ -28,6 +28,15 @@ def run_bench(tmp_path, bench, standin, top="lepcurve", **params):
     figures = {name: float(number) for name, number in
                re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)\s*$", log, re.M)}
     return figures, log
+
+
+def derive_tc_without_m7(folder, tc_text=None):
+    """Makes build/derived/tc_without_m7.sp in FOLDER from benches/tc.sp, or from TC_TEXT in its place."""
+    (folder / "benches").mkdir(parents=True)
+    (folder / "benches" / "tc.sp").write_text(tc_text or (ROOT / "benches" / "tc.sp").read_text())
+    result = subprocess.run(["make", "--no-print-directory", "-f", str(ROOT / "Makefile"), "-C", str(folder),
+                             "build/derived/tc_without_m7.sp"], capture_output=True, text=True, timeout=60)
+    return result, folder / "build" / "derived" / "tc_without_m7.sp"
 
 
 def box_ppm(values, v27):
@@ -47,11 +56,16 @@ def test_tc_negative_slope_reads_positive(tmp_path):
 
 
 # The stand-in's VREF at 25 C is 1% below its value at 27 C, so reading the wrong point fails.
+# tc_without_m7 is the deck that make derives from tc.sp.
 @pytest.mark.parametrize("bench, top", [("tc", "lepcurve"), ("tc_without_m7", "lepcurve_without_m7")])
 def test_tc_takes_27c_exactly(tmp_path, bench, top):
+    deck = None
+    if bench == "tc_without_m7":
+        result, deck = derive_tc_without_m7(tmp_path / "make")
+        assert result.returncode == 0, result.stdout + result.stderr
     slope = 5000e-6
     curve = [0.6 * (1 + slope * (t - 27)) for t in range(-40, 126, 5)]
-    figures, _ = run_bench(tmp_path, bench, "standin_tc_line.sp", top=top, slope_ppm=slope * 1e6)
+    figures, _ = run_bench(tmp_path, bench, "standin_tc_line.sp", top=top, deck=deck, slope_ppm=slope * 1e6)
     assert figures["vref_27c_v"] == pytest.approx(0.6, rel=1e-5)
     assert figures["tc_ppm"] == pytest.approx(box_ppm(curve, 0.6), rel=1e-4)
 
