@@ -233,20 +233,26 @@ $(SHEET_RUNS)/%/command: $$(sheet_deck_$$*) $(NETLISTS) build/core/core.spice bu
 
 PLOT_DEPS := $(SHEET)/plotting.py $(SHEET)/wrdata.py $(SHEET)/values.py
 
-doc/vref_temperature.png: $(SHEET_RUNS)/tc/command $(SHEET_RUNS)/tc_without_m7/command $(SHEET)/plot_temperature.py $(PLOT_DEPS)
+# matplotlib for the plots, installed into $(PYTHON_EXE) when that lacks it
+.PHONY: plot-python
+plot-python:
+	@$(PYTHON_EXE) -c 'import matplotlib' 2>/dev/null || { echo "installing matplotlib into $(PYTHON_EXE)"; \
+		$(PYTHON_EXE) -m pip install --quiet --disable-pip-version-check matplotlib; }
+
+doc/vref_temperature.png: $(SHEET_RUNS)/tc/command $(SHEET_RUNS)/tc_without_m7/command $(SHEET)/plot_temperature.py $(PLOT_DEPS) | plot-python
 	$(PYTHON_EXE) $(SHEET)/plot_temperature.py $(SHEET_RUNS)/tc $(SHEET_RUNS)/tc_without_m7 $@
 
-doc/vref_supply.png: $(SHEET_RUNS)/line/command $(SHEET)/plot_supply.py $(PLOT_DEPS)
+doc/vref_supply.png: $(SHEET_RUNS)/line/command $(SHEET)/plot_supply.py $(PLOT_DEPS) | plot-python
 	$(PYTHON_EXE) $(SHEET)/plot_supply.py $(SHEET_RUNS)/line $@
 
-doc/psrr.png: $(SHEET_RUNS)/psrr/command $(SHEET)/plot_psrr.py $(PLOT_DEPS)
+doc/psrr.png: $(SHEET_RUNS)/psrr/command $(SHEET)/plot_psrr.py $(PLOT_DEPS) | plot-python
 	$(PYTHON_EXE) $(SHEET)/plot_psrr.py $(SHEET_RUNS)/psrr $@
 
-doc/startup.png: $(SHEET_RUNS)/startup/command $(SHEET)/plot_startup.py $(PLOT_DEPS)
+doc/startup.png: $(SHEET_RUNS)/startup/command $(SHEET)/plot_startup.py $(PLOT_DEPS) | plot-python
 	$(PYTHON_EXE) $(SHEET)/plot_startup.py $(SHEET_RUNS)/startup $@
 
-doc/phase_margin.png: $(SHEET_RUNS)/stability/command $(SHEET)/plot_phase_margin.py $(PLOT_DEPS)
+doc/phase_margin.png: $(SHEET_RUNS)/stability/command $(SHEET)/plot_phase_margin.py $(PLOT_DEPS) | plot-python
 	$(PYTHON_EXE) $(SHEET)/plot_phase_margin.py $(SHEET_RUNS)/stability $@
 
-doc/load_step.png: $(SHEET_RUNS)/loadstep/command $(SHEET)/plot_load_step.py $(PLOT_DEPS)
+doc/load_step.png: $(SHEET_RUNS)/loadstep/command $(SHEET)/plot_load_step.py $(PLOT_DEPS) | plot-python
 	$(PYTHON_EXE) $(SHEET)/plot_load_step.py $(SHEET_RUNS)/loadstep $(LOADSTEP_DATA) $@

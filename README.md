@@ -280,17 +280,20 @@ edited. Its tables come from build/signoff/lepcurve/spec/values.csv, which
 only a whole `signoff run signoff/lepcurve.toml` writes, so run `make signoff`
 first. Its plots come from runs of single benches at tt, made by `signoff sim`
 into build/sim-datasheet/ (each folder keeps the command in a file of that
-name), and the curve without M7 uses the extracted core with M7 taken out
+name). The curve without M7 comes from the tc_without_m7 bench, which make
+derives from benches/tc.sp (build/derived/tc_without_m7.sp) by swapping its
+top cell for one on the extracted core with M7 taken out
 (build/derived/without_m7_extracted.spice). The lines of the tables and the
 plots are listed in scripts/datasheet/figures.toml. A line whose row has no
 value in values.csv, a missing run or a missing plot makes `make datasheet`
 fail with a list of what is missing, and `make datasheet-draft` writes the
 sheet with those marked.
 
-The plots need matplotlib in the Makefile's PYTHON_EXE, /opt/eda/bin/python3,
-which the machine image does not ship (`/opt/eda/bin/python3 -m pip install
-matplotlib` once). After that, `make -j2 datasheet` needs no network. It runs
-seven benches at tt, two at a time.
+The plots are drawn with matplotlib in $PYTHON_EXE, the Python that has the
+klayout module (a variable of the Makefile, which the environment can set).
+When that Python lacks matplotlib, make installs it there with pip before the
+first plot, which needs the network once. After that, `make -j2 datasheet`
+needs no network. It runs seven benches at tt, two at a time.
 
 The test command is `make -j3 test`, which `.ci/run` calls after installing
 what it needs and after `make typ`. In a clean clone on 8 cores with an empty
