@@ -26,7 +26,7 @@ CORE_CELLS := ptat ctat outleg startup
 # core's layout with its schematic for the extraction
 WHOLE := netlists build/layout/core.gds build/core/core.spice
 
-.PHONY: all netlists typ sweep test pytest signoff pending model-check-ss sizing rules review crossings layout lvs layout-png model-check datasheet clean
+.PHONY: all netlists typ sweep test pytest signoff pending model-check-ss sizing rules review crossings layout lvs layout-png model-check datasheet flow clean
 
 all: netlists
 
@@ -149,6 +149,10 @@ model-check: $(WHOLE)
 		--top-module lepcurve_model_tb -o lepcurve_model_tb $(MODEL_SOURCES) >$(MODEL_RUN)/verilator_build.log
 	$(MODEL_RUN)/verilator/lepcurve_model_tb | tee $(MODEL_RUN)/verilator.log
 	@grep -q '^lepcurve_model_tb: PASS' $(MODEL_RUN)/verilator.log
+
+# lepcurve_ctrl through the stock OpenROAD flow, with its figures
+flow:
+	bash flow/run.sh build/flow
 
 clean:
 	rm -rf build
