@@ -37,7 +37,11 @@ core with the schematic mux and buffer.
      - ``make review`` (tc and tc_without_m7, tt): 14.36 and 14.35 ppm/C
        without M7, 12.88 and 12.90 ppm/C with it (0.3 V and 0.6 V range). The
        gain from M7 is small. With M0 at W/L = 1 the case held, see
-       failures.rst.
+       failures.rst. On the drawn core of the second phase the same two
+       benches give 11.99 and 14.55 ppm/C without M7 and 11.33 and 13.28
+       ppm/C with it (``signoff sim signoff/lepcurve.toml tc_without_m7
+       --corner tt --at full_range=0,1`` and the same for tc, extracted
+       core).
    * - DR3
      - The CTAT copy through an NMOS follower needs 1.77 V at ss, -40 C.
      - high
@@ -560,6 +564,130 @@ the run names another command.
 
 The case of AB6 in the table above stands as it was found; the hold is its
 fix.
+
+Review of the trim plan
+-----------------------
+Before the trim was drawn into the core, its plan (the architecture's
+second phase, parts "Trim" and "Control logic") was worked through with
+device counts, one timed scratch run and a scratch netlist of the output
+leg with a level and TC trim on the schematic core. The scratch netlist was
+typed out by a short script outside the project and run from a supply ramp
+with each code held from the start, 33 codes a range (code 0, both ends and
+both sides of every coarse transition), at tt (3.3 V, 27 C) and ss_cold
+(1.7 V, -40 C). None of these figures comes from a project bench, and the
+trim circuits themselves are not built yet (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run, and its figure
+   * - TR1
+     - Fine taps read out through a decoder need a switch on each of the
+       256 taps of a range: a binary tree of transmission gates is 510
+       gates a range (2040 MOS for both ranges), a row and column decoder
+       272 switches and two 4-to-16 decoders a range. The whole circuit
+       has 310 MOS today, and every whole-circuit run would carry them.
+     - high
+     - Steer the current instead of reading a tap. Eight equal cells of the
+       output current go through a 4-bit PMOS tree into one of 16 coarse
+       taps, and a ninth equal cell through a second tree into one of 16
+       fine taps below them, so VREF = I R(coarse) + I/8 R(fine), read at
+       the top of the range's string, where no current flows. A switch then
+       sits in series with a cascoded source, so its drop never enters
+       VREF. The switches of both ranges and of the TC current come to 126
+       PMOS.
+     - Scratch netlist at tt: code 0 gives 0.29896 V and 0.59807 V, the
+       ends -18.3% and +18.2%, every fine step 0.1432% and every coarse
+       transition 0.1428% to 0.1432%, in both ranges.
+   * - TR2
+     - The first scratch netlist took its fine current from devices scaled
+       in width (1u and 2u against 7.56u and 16u). It came out 4.5% (tt)
+       and 6.7% (ss_cold, 1.7 V) above an eighth, and the step at every
+       coarse transition was -3 uV at ss_cold: the code was not monotonic.
+       The ratio has a window of -0.7% to +6.7% (a transition step above 0
+       and at most 0.15%).
+     - high
+     - Nine equal cells (a 0.945u/8u PTAT and a 2u/8u CTAT device, each
+       with its cascode), so the ratio is one of matching.
+     - Scratch netlist: coarse transitions 0.1428% to 0.1432% at tt and
+       0.1434% to 0.1438% at ss_cold against fine steps of 0.1432% and
+       0.1436%. Not run with mismatch.
+   * - TR3
+     - With their NWell at VDD, the tree switches carry body effect, and
+       the tree's root sits at 1.45 V at tt, 3.3 V, and 1.12 V at ss_cold,
+       1.7 V, where the cascodes leave the root about 1.4 V at most. With
+       the well at the root the same nodes sit at 0.79 V and 0.88 V.
+     - medium
+     - NWell at VDD, shared with the mirror row, which keeps the layout in
+       one well. The margin at ss_cold and 1.7 V is about 0.3 V; the
+       headroom bench must print the root's voltage.
+     - Scratch netlist, code 0.
+   * - TR4
+     - At a code change both branches of a tree node are off for most of
+       an edge, because a switch turns on only once its gate is within
+       about 0.1 V of VSS. The cascodes then charge the root toward VDD
+       and the taps fall. A scratch staircase of codes with 50 ns and
+       1 us edges stopped in the solver ("timestep too small") at the
+       first change.
+     - medium
+     - Codes change only through the holding register, so every bit moves
+       on one SCLK edge, and each root carries a small cap_cmim. The
+       trim_path row of the drawn macro shows the recovery.
+     - Not yet run with the drawn shifters' edges.
+   * - TR5
+     - Of the 132 per-code ramps, 3 at tt and 43 at ss_cold stopped with
+       "timestep too small" on vdd between 10 and 12 us, as the injector
+       started the core. 10 pF on VDD behind its 1 ohm let one of them
+       through and not the others, and rshunt = 1e12 changed nothing.
+     - high
+     - Open. The cause has to be found in the circuit before the trim goes
+       into the core, because every bench starts from a ramp.
+     - Scratch netlist.
+   * - TR6
+     - Twenty more lshift cells (16 MOS each) took one whole-circuit
+       function run at tt from 20.3 s to 38.5 s (one ngspice thread), and
+       CI is at 30 minutes already.
+     - high
+     - A shifter for the static trim bits without a release of its own:
+       one lshift with its input on VDDD gives a VDDD-present line in the
+       VDD domain, and its low level clears every trim latch, so each bit
+       needs some seven MOS. P4 then holds for every trim bit through that
+       one cell.
+     - Scratch copy of the function deck at tt with twenty lshift
+       instances added.
+   * - TR7
+     - The TC trim adds a PTAT share to the output current. Added to the
+       coarse cells, it would move the coarse to fine ratio by up to 2.4%,
+       a third of TR2's window.
+     - medium
+     - The TC units (0.3u/44u PMOS on pbias, binary weighted, offset binary
+       with bit 3 inverted, so eight units are on at code 0 and Map is
+       smaller by their share) feed the top of the active range's string
+       through the RANGE switches, where their weight does not depend on
+       the level code. Each unit's gate is switched between pbias and VDD.
+     - Scratch netlist at tt: one TC code moves the 27 C level by 0.147%
+       in the 0.3 V range, which the level code takes back. The slope per
+       code has not been measured yet.
+   * - TR8
+     - The trim string's units make 37% of the half tap's resistance at
+       code 0. At 0.5 um width and 0.9 um length, rhigh's head is 10% of a
+       unit, so the unit ratio moves by -1.7% and +2.8% over rhigh's
+       corners and the untrimmed VREF by -0.6% and +1.0%. The vref_27c row
+       has 1.3% left at ff_rwcs_lv, 3.6 V.
+     - medium
+     - Trim units 2 um wide (4.6 um long, 3.23 kOhm), whose head is 1.2%
+       of a unit.
+     - Unit values from a scratch op of single resistors at tt.
+
+P1 (one level code a range) and P5 (the logic's leakage) are built in
+lepcurve_ctrl: its 20-bit word carries TRIM_HALF and TRIM_FULL, and the row
+``ctrl_leakage`` reads 27.6 nA at the typical view against the 30 nA budget
+(``signoff sim signoff/lepcurve.toml ctrl_flow``).
 
 Changes after the review
 ------------------------

@@ -468,3 +468,29 @@ then stopped once more, in the noise bench's transient op at tt in the
 0.6 V range with 100 ns steps. Scratch copies with 50 and 200 ns steps ran
 through, and the noise bench now steps by 200 ns; its ten runs gave the same
 figures as before (``signoff sim signoff/lepcurve.toml noise``).
+
+Fine trim current scaled in width
+---------------------------------
+In the first scratch netlist of the current-steering level trim, the fine
+current came from a PTAT and a CTAT device of 1u and 2u against the
+coarse current's 7.56u and 16u, all 8 um long, meant as an eighth. It came
+out 4.5% above an eighth at tt and 6.7% above at ss_cold (1.7 V, -40 C),
+where every coarse transition then stepped by -3 uV: the level code was not
+monotonic. A transition step between 0 and 0.15% leaves the ratio a window
+of -0.7% to +6.7%, which narrow and wide devices do not hold over the
+corners. We made the output current nine equal cells, eight for the coarse
+tree and one for the fine tree. The same scratch runs then gave coarse
+transitions of 0.1428% to 0.1432% at tt and 0.1434% to 0.1438% at ss_cold,
+against fine steps of 0.1432% and 0.1436% (design_review.rst, TR2).
+
+Solver stops in the trim's scratch ramps
+----------------------------------------
+The scratch netlist of the output leg with its trim trees stops in ngspice
+with "timestep too small" on vdd between 10 and 12 us after the start of
+the supply ramp, as the injector starts the core: 3 of 66 ramps at tt and 43
+of 66 at ss_cold, 1.7 V, with the options of signoff/lepcurve.toml. The same
+happened with the trees' NWell at VDD and at the tree roots. 10 pF on VDD
+let one stopped run through and not the others, and rshunt = 1e12 changed
+nothing. This is not solved; the trim does not go into the core until it
+is (design_review.rst, TR5).
+
