@@ -643,7 +643,10 @@ trim circuits themselves are not built yet (signoff/pending).
      - Of the 132 per-code ramps, 3 at tt and 43 at ss_cold stopped with
        "timestep too small" on vdd between 10 and 12 us, as the injector
        started the core. 10 pF on VDD behind its 1 ohm let one of them
-       through and not the others, and rshunt = 1e12 changed nothing.
+       through and not the others, and rshunt = 1e12 changed nothing. With
+       trtol = 7 (ngspice's default, against the project's 3) 17 of the 66
+       ss_cold ramps still stopped, later, while the injector held pcas
+       near 0.1 V (32.5 us in one of them).
      - high
      - Open. The cause has to be found in the circuit before the trim goes
        into the core, because every bench starts from a ramp.

@@ -491,6 +491,8 @@ the supply ramp, as the injector starts the core: 3 of 66 ramps at tt and 43
 of 66 at ss_cold, 1.7 V, with the options of signoff/lepcurve.toml. The same
 happened with the trees' NWell at VDD and at the tree roots. 10 pF on VDD
 let one stopped run through and not the others, and rshunt = 1e12 changed
-nothing. This is not solved; the trim does not go into the core until it
-is (design_review.rst, TR5).
+nothing. With trtol = 7, ngspice's default, 17 of the 66 ss_cold ramps still
+stopped, later in the start-up, while the injector held pcas near 0.1 V and
+the cascodes drove the tree roots up to about 1.16 V. This is not solved; the
+trim does not go into the core until it is (design_review.rst, TR5).
 
