@@ -330,3 +330,14 @@ def test_draft_marks_missing_rows(tmp_path):
     assert "     - 14.8\n     - 15.3\n     - 113.8\n" in text
     assert "row model_agreement: no value in values.csv" in text and "**missing**" in text
     assert "   * - ff_rwcs_lv\n     - ff\n     - 1.7\n     - 27\n" in text
+
+
+def test_logic_table_has_its_own_lines(tmp_path):
+    values = make_run(tmp_path)
+    target = tmp_path / "datasheet.rst"
+    generate.main(values, ROOT / "signoff" / "lepcurve.toml", tmp_path / "runs", target, draft=True)
+    text = target.read_text()
+    logic = text.split("Trim interface\n--------------\n", 1)[1].split("\nPlots\n-----\n", 1)[0]
+    assert "   * - Setup and recovery slack at SCLK 50 MHz\n" in logic
+    assert "row ctrl_leakage: no value in values.csv" in logic
+    assert "Setup and recovery slack" not in text.split("Trim interface\n", 1)[0]

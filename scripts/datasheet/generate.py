@@ -25,7 +25,7 @@ FIGURE_KEYS = {"table", "parameter", "conditions", "row", "where", "typical", "t
                "scale", "shown_unit", "show", "netlist"}
 PLOT_KEYS = {"file", "caption", "runs", "netlist"}
 COLUMNS = ("min", "typ", "max")
-TABLES = ("electrical", "design")
+TABLES = ("electrical", "design", "logic")
 RANGE_NAMES = {"0": "0.3 V range", "1": "0.6 V range"}
 
 
@@ -273,6 +273,7 @@ def main(values_path, config_path, runs, target, draft=False):
                            corner_rows(load_config(config_path)), [14, 10, 10, 14, 20]),
         electrical=list_table(header, table_rows(lines, sheet, "electrical"), widths),
         design=list_table(header, table_rows(lines, sheet, "design"), widths),
+        logic=list_table(header, table_rows(lines, sheet, "logic"), widths),
         plots=plots)
     Path(target).write_text(text)
 
