@@ -87,6 +87,57 @@ the fit, RANGE changes, a supply dip below 1.7 V, and power-up with RANGE
 unknown (Icarus only, since Verilator is two-state). The model has no PD or
 VDDD port yet: it follows the circuit with PD low.
 
+## Trim control logic
+
+The production trim is loaded through a serial interface in the chip's 1.2 V
+domain. lepcurve_ctrl (rtl/lepcurve_ctrl.sv) is a 20-bit shift register on
+SCLK and a holding register that a rising SCLK with LOAD high updates, both
+cleared by RST_N. Only the holding register drives the trim lines, so the
+codes change once per load. Every code is two's complement, and 0 leaves the
+reference untrimmed. The trim circuits in the core that these lines will
+drive are not built yet (signoff/pending, and "Review of the trim plan" in
+doc/design_review.rst), so today no code reaches VREF.
+
+| port | direction | function |
+|---|---|---|
+| sclk | input | serial clock, 50 MHz at most |
+| sdi | input | serial data, sampled on rising SCLK, MSB first |
+| load | input | high at a rising SCLK: the shift register is copied to the holding register, and does not shift |
+| rst_n | input | asynchronous, low clears both registers; must be low while VDDD rises |
+| trim_tc[3:0] | output | TC code, bits 19 to 16 of the word (sent first) |
+| trim_full[7:0] | output | level code of the 0.6 V range, bits 15 to 8 |
+| trim_half[7:0] | output | level code of the 0.3 V range, bits 7 to 0 (sent last) |
+
+For example, TRIM_FULL = -3 with the other codes at 0 is sent as 0000,
+11111101, 00000000, then one rising SCLK with LOAD high.
+
+flow/run.sh builds the block through the kit's stock OpenROAD flow
+($FLOW_HOME, platform ihp-sg13g2) at SCLK 50 MHz, with the slow and fast
+Liberty views both repaired and the settings that `signoff help closing`
+gives for this kit. It then reads the final database in OpenROAD, one Liberty
+view a session on the flow's own OpenRCX extraction, and prints the worst
+setup and hold slack with a 5% derate, the router's DRC markers, the leakage
+at the typical view and the die area. The flow writes 6_final.cdl beside the
+GDS for the macro's LVS later; with fill cells that take no decap, it holds
+the 102 logic cells only. SDI, LOAD and RST_N are constrained to change 6 ns
+after a rising SCLK (30% of the period), with a buffer of the kit as their
+driver, and each trim line drives one level shifter.
+
+| figure | limit | result |
+|---|---|---|
+| setup and recovery slack, slow view (1.08 V, 125 C), 5% derate | at least 0 | 12.915 ns |
+| hold and removal slack, fast view (1.32 V, -40 C), 5% derate | at least 0 | 0.199 ns |
+| DRC violations of the final route | 0 | 0 |
+| leakage at the typical view (1.2 V, 25 C) | 30 nA (architecture's budget) | 27.6 nA |
+| die area | recorded | 13,328 um2 (102 cells) |
+
+These come from `signoff sim signoff/lepcurve.toml ctrl_flow` (bench
+ctrl_flow, rows ctrl_setup_slack, ctrl_hold_slack, ctrl_route_drc,
+ctrl_leakage and ctrl_area). The 40 flip-flops and their 40 multiplexers take
+most of the leakage, so there is little room in the budget if the logic
+grows. To keep it, only the inputs get port buffers, since the trim lines are
+static and end on level shifters next to the block.
+
 ## Results
 
 Every figure below is from one whole `signoff run signoff/lepcurve.toml`, the
@@ -271,6 +322,7 @@ release device at 1.6u instead of 16u leaves VREF at tt unchanged.
 | `make model-check CORNER=ss` | the model's coefficients fitted at ss_cold, and its testbench in Icarus and Verilator |
 | `make datasheet` | doc/datasheet.rst and its plots, from the last whole run and single-bench runs at tt |
 | `make datasheet-draft` | the same sheet with missing figures marked, in build/datasheet/ |
+| `make flow` | lepcurve_ctrl through the stock OpenROAD flow into build/flow, with its slack, routing, leakage and area |
 
 
 ## Datasheet
@@ -317,6 +369,8 @@ moved out of CI to shorten it.
 | spice/ | `core` and `lepcurve`, hand-written SPICE above the cells |
 | benches/ | ngspice testbenches, one per figure, and the scripts that read the transient, noise, stress and model runs |
 | signoff/ | the configurations (lepcurve, core), the copy of the locked limits, the pending list |
+| rtl/ | lepcurve_ctrl, the trim's serial control logic, in SystemVerilog |
+| flow/ | the OpenROAD flow's configuration and constraints for lepcurve_ctrl, and the script that runs it and reads its figures |
 | layout/ | core.tcl, the Magic script that draws the core |
 | review/ | the configuration of the crossings, outside CI |
 | scripts/ | sizing script and its input, the GDS fix-up, the layout picture, the layout rule script, M7's removal from the extracted core, and the datasheet's generator and plots (scripts/datasheet/) |
