@@ -27,6 +27,11 @@ RAMP = 10e-6
 # and the filter follows it with some 80 us
 RAMP_STOP = 300e-6
 START_MATCH = 1e-3
+# PD is released 50 us after the ramp, as the modes bench does, and the wake-up
+# takes some 85 us at ss, -40 C
+WAKE_RELEASE = 60e-6
+WAKE_STOP = 300e-6
+PD_EDGE = 10e-9
 LEAST_CURRENT_UA = 1.0
 TIMEOUT_S = 1800
 
@@ -46,6 +51,8 @@ WHOLE_VECTORS = ("v(supply)", "v(temp_probe)", "v(vref_half)", "v(vref_full)", "
 RAMP_COLUMNS = ("vdd", "block_half", "block_full", "vref_half", "vref_full", "current")
 RAMP_VECTORS = ("v(block_vdd)", "v(out_half)", "v(out_full)", "v(vref_half)", "v(vref_full)",
                 "i(vsupply)")
+WAKE_COLUMNS = ("pd_h", "block_half", "block_full", "current")
+WAKE_VECTORS = ("v(pd_h)", "v(out_half)", "v(out_full)", "i(vsupply)")
 
 
 class BenchError(Exception):
@@ -132,6 +139,28 @@ def ramp_deck(includes):
     return lines
 
 
+def wake_deck(includes):
+    """Core and buffers as in the ramp, powered down through it and released later."""
+    release = f"{WAKE_RELEASE * 1e6:g}u"
+    edge = f"{(WAKE_RELEASE + PD_EDGE) * 1e6:g}u"
+    lines = ["lepcurve model fit: wake-up of the blocks after power-down", *includes,
+             "Vsupply supply 0 pwl(0 0 10u {vdd})",
+             "Rsupply supply block_vdd 1",
+             f"Vpd_h pd_h_drive 0 pwl(0 0 10u {{vdd}} {release} {{vdd}} {edge} 0)",
+             "Rpd_h pd_h_drive pd_h 1k",
+             f"Vpd_n pd_n_drive 0 pwl(0 0 {release} 0 {edge} {{vdd}})",
+             "Rpd_n pd_n_drive pd_n 1k",
+             "Xcore block_vdd 0 pbias_c tap_full tap_half pd_h pd_n core",
+             "Xbuffer_half block_vdd 0 tap_half out_half out_half pbias_c pd_h pd_n buffer",
+             "Xbuffer_full block_vdd 0 tap_full out_full out_full pbias_c pd_h pd_n buffer",
+             "Cload_half out_half 0 10p",
+             "Cload_full out_full 0 10p"]
+    lines += ["", ".control", "save " + " ".join(WAKE_VECTORS),
+              f"tran 0.2u {WAKE_STOP * 1e6:g}u 0 0.1u",
+              "wrdata wake.txt " + " ".join(WAKE_VECTORS), ".endc", ".end"]
+    return lines
+
+
 def simulate(folder, deck, lines):
     (folder / deck).write_text("\n".join(lines) + "\n")
     try:
@@ -199,6 +228,14 @@ def check_start(ramp, circuit, corner_temp):
             raise BenchError(f"{name} range: the ramp settles at {settled:.6f} V, the sweep holds {swept:.6f} V")
 
 
+def longest_wake(wake):
+    """The wake-up delay of the slower buffer output, in seconds."""
+    if -wake["current"][-1] * 1e6 < LEAST_CURRENT_UA:
+        raise BenchError("no current after PD was released")
+    return max(fit.wake_delay(wake["time"], wake["pd_h"], wake[f"block_{name}"], SETTLE_BAND)
+               for name in fit.RANGES)
+
+
 def run_model(folder, sources, corner):
     """The self-checking testbench in Icarus, with the coefficients just fitted; its VREF lines are read."""
     binary = folder / "lepcurve_model.vvp"
@@ -243,12 +280,14 @@ def main(argv):
         simulate(folder, "blocks.sp", blocks_deck(includes))
         simulate(folder, "whole.sp", whole_deck(includes, vdd))
         simulate(folder, "ramp.sp", ramp_deck(includes))
+        simulate(folder, "wake.sp", wake_deck(includes))
 
         blocks = joined([read_wrdata(folder / f"blocks_{name}.txt", BLOCK_COLUMNS) for name in BLOCK_SWEEPS])
         if np.min(-blocks["current"]) * 1e6 < LEAST_CURRENT_UA:
             raise BenchError("the core block carries no current at some point of its sweep")
         whole = joined([read_wrdata(folder / f"whole_{name}.txt", WHOLE_COLUMNS) for name in WHOLE_SWEEPS])
         ramp = read_wrdata(folder / "ramp.txt", RAMP_COLUMNS, scale="time")
+        wake = read_wrdata(folder / "wake.txt", WAKE_COLUMNS, scale="time")
         circuit = whole_values(whole, vdd)
         check_start(ramp, circuit, corner_temp)
 
@@ -257,6 +296,7 @@ def main(argv):
                   for name in fit.RANGES]
         coefficients["vdd_start"] = VDD_START
         coefficients["startup_delay_ns"] = max(delays) * 1e9
+        coefficients["wake_delay_ns"] = longest_wake(wake) * 1e9
         (folder / "lepcurve_coefficients.svh").write_text(
             fit.coefficients_header(coefficients, corner, vdd, "benches/model.py"))
 
@@ -274,6 +314,7 @@ def main(argv):
     print(f"worst_temp_c = {worst_temp:g}")
     print(f"fit_residue_mv = {coefficients['fit_residue_v'] * 1e3:.4f}")
     print(f"startup_us = {coefficients['startup_delay_ns'] / 1e3:.2f}")
+    print(f"wake_delay_us = {coefficients['wake_delay_ns'] / 1e3:.2f}")
     print(f"m7_125c_mv = {fit.at(fit.m7_volts(coefficients, 125.0)) * 1e3:.4f}")
     print(f"mirror_gain = {coefficients['mirror_gain']:.6f}")
     for name in fit.RANGES:

@@ -140,7 +140,7 @@ def fit_line(supply, volts, name):
 
 
 def model_vref(c, temp_c, vdd, full_range):
-    """VREF of lepcurve_model, the same equations as model/lepcurve_model.sv."""
+    """VREF of lepcurve_model with every trim code at 0, the same equations as model/lepcurve_model.sv."""
     name = "full" if full_range else "half"
     share = 1.0 if full_range else c["half_ratio"]
     return (share * full_tap_volts(c, temp_c, vdd) + offset_volts(c, name, temp_c)
@@ -193,6 +193,19 @@ def fit_all(blocks, vdd_fit, line_temp_c, r3_r1, r3_r2):
     return c
 
 
+def settled_from(time, vref, band, since, hold):
+    """First time after which vref stays within band of its final value. It must hold there
+    for at least the last share hold of the transient after since."""
+    final = vref[-1]
+    if final <= 0:
+        raise FitError(f"VREF ends at {final:.4g} V")
+    outside = np.flatnonzero((time >= since) & (np.abs(vref - final) > band * abs(final)))
+    settled = time[outside[-1] + 1] if outside.size else since
+    if time[-1] - settled < hold * (time[-1] - since):
+        raise FitError("VREF is still moving at the end of the transient")
+    return settled
+
+
 def startup_delay(time, vdd, vref, start_level, band, hold=0.2):
     """Time from the supply's rise through start_level until vref stays within band of its final value.
     VREF must hold there for at least the last share hold of the transient."""
@@ -203,14 +216,28 @@ def startup_delay(time, vdd, vref, start_level, band, hold=0.2):
     if above.size == 0:
         raise FitError(f"the supply never reaches {start_level} V")
     rise = time[above[0]]
-    final = vref[-1]
-    if final <= 0:
-        raise FitError(f"VREF ends at {final:.4g} V")
-    outside = np.flatnonzero(np.abs(vref - final) > band * abs(final))
-    settled = time[outside[-1] + 1] if outside.size else time[0]
-    if time[-1] - settled < hold * (time[-1] - time[0]):
-        raise FitError("VREF is still moving at the end of the transient")
-    return max(settled - rise, 0.0)
+    return max(settled_from(time, vref, band, time[0], hold) - rise, 0.0)
+
+
+def wake_delay(time, pd_high, vref, band, hold=0.2, off_share=0.1):
+    """Time from the last fall of pd_high through half its peak until vref stays within band of
+    its final value, held for the last share hold of the time after the fall. VREF must have been
+    below off_share of its final value when PD fell, or the blocks were never powered down."""
+    time = checked("time", time)
+    pd_high = checked("pd", pd_high, time.size)
+    vref = checked("vref", vref, time.size)
+    level = 0.5 * np.max(pd_high)
+    if level <= 0:
+        raise FitError("PD never rises")
+    high = np.flatnonzero(pd_high >= level)
+    last = high[-1]
+    if last == time.size - 1:
+        raise FitError("PD is still high at the end of the transient")
+    share = (pd_high[last] - level) / (pd_high[last] - pd_high[last + 1])
+    release = time[last] + share * (time[last + 1] - time[last])
+    if vref[-1] > 0 and vref[last] > off_share * vref[-1]:
+        raise FitError(f"VREF is {vref[last]:.4g} V while PD is high")
+    return settled_from(time, vref, band, release, hold) - release
 
 
 def largest_error(model, circuit):
@@ -235,7 +262,7 @@ PARAMETERS = ("vdd_fit", "r3_r1", "r3_r2", "ptat_slope", "ptat_offset", "ptat_cu
               "vg0", "vg_ref", "vg_eta", "vg_curve", "mirror_gain", "m7_ref", "m7_scale",
               "half_ratio", "core_line", "offset_half", "offset_half_slope", "offset_half_curve",
               "buffer_line_half", "offset_full", "offset_full_slope", "offset_full_curve",
-              "buffer_line_full", "vdd_start", "startup_delay_ns")
+              "buffer_line_full", "vdd_start", "startup_delay_ns", "wake_delay_ns")
 CHECK_TEMPS = (-40.0, 27.0, 85.0, 125.0)
 
 
@@ -257,6 +284,7 @@ def coefficients_header(c, corner, vdd, source):
              f'`define LEPCURVE_CORNER "{corner}"',
              f"`define LEPCURVE_VDD {vdd:.6f}",
              f"`define LEPCURVE_STARTUP_NS {float(c['startup_delay_ns']):.3f}",
+             f"`define LEPCURVE_WAKE_NS {float(c['wake_delay_ns']):.3f}",
              "`define LEPCURVE_COEFFICIENTS \\",
              ",\\\n".join(f"    {value}" for value in values),
              *expected]

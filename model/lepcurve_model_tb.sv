@@ -9,17 +9,28 @@ module lepcurve_model_tb;
   localparam real STEP_NS = 100.0;
   localparam real FIT_TOLERANCE = 1e-6;
   localparam int TEMPERATURES = 4;
+  localparam real VDDD = 1.2;
 
-  real  vdd;
-  real  temp_c;
-  logic range_full;
-  real  vref;
-  int   errors;
+  real        vdd;
+  real        vddd;
+  real        temp_c;
+  logic       range_full;
+  logic       pd;
+  logic [7:0] trim_half;
+  logic [7:0] trim_full;
+  logic [3:0] trim_tc;
+  real        vref;
+  int         errors;
 
   lepcurve_model #(`LEPCURVE_COEFFICIENTS) dut (
       .vdd(vdd),
+      .vddd(vddd),
       .temp_c(temp_c),
       .range_full(range_full),
+      .pd(pd),
+      .trim_half(trim_half),
+      .trim_full(trim_full),
+      .trim_tc(trim_tc),
       .vref(vref)
   );
 
@@ -101,14 +112,25 @@ module lepcurve_model_tb;
     end
   endtask
 
+  // VREF held at 0 V for exactly the wake-up delay after the release
+  task automatic check_wake(input string when);
+    #(`LEPCURVE_WAKE_NS - 1.0) expect_zero($sformatf("1 ns before the wake-up delay, %s", when));
+    #2 expect_level($sformatf("1 ns after the wake-up delay, %s", when), fitted(1'b1, 1));
+  endtask
+
   initial begin
     errors = 0;
     vdd = 0.0;
+    vddd = VDDD;
+    pd = 1'b0;
+    trim_half = '0;
+    trim_full = '0;
+    trim_tc = '0;
     temp_c = 27.0;
 `ifdef VERILATOR
     // two-state simulation: RANGE starts low, and the unknown cases run in Icarus only
     range_full = 1'b0;
-    $display("note: RANGE unknown at power-up and floating are not run in Verilator (two-state)");
+    $display("note: RANGE unknown at power-up and floating, and PD and a code bit unknown, are not run in Verilator (two-state)");
 `else
     range_full = 1'bx;
 `endif
@@ -160,6 +182,45 @@ module lepcurve_model_tb;
     #(STEP_NS) vdd = `LEPCURVE_VDD;
     #(`LEPCURVE_STARTUP_NS * 0.6) expect_zero("0.6 delays after a second dip");
     #(`LEPCURVE_STARTUP_NS * 0.6) expect_level("1.2 delays after a second dip", fitted(1'b1, 1));
+
+    // power-down and wake-up
+    pd = 1'b1;
+    #(STEP_NS) expect_zero("PD high");
+    pd = 1'b0;
+    check_wake("PD released");
+
+    // a PD pulse during the wait restarts it
+    pd = 1'b1;
+    #(STEP_NS) pd = 1'b0;
+    #(`LEPCURVE_WAKE_NS * 0.6) pd = 1'b1;
+    #(STEP_NS) pd = 1'b0;
+    check_wake("PD pulsed during the wait");
+
+    // VDDD at 0 V: PD and the codes read as low
+    vddd = 0.0;
+    #(STEP_NS) pd = 1'b1;
+    trim_full = 8'h7f;
+    trim_tc = 4'h7;
+    #(STEP_NS) expect_level("VDDD at 0 V with PD high and codes set", fitted(1'b1, 1));
+    trim_full = '0;
+    trim_tc = '0;
+    vddd = VDDD;
+    #(STEP_NS) expect_zero("VDDD back with PD high");
+    vddd = 0.0;
+    check_wake("VDDD removed with PD high");
+    pd = 1'b0;
+    vddd = VDDD;
+    #(STEP_NS) expect_level("VDDD back with PD low", fitted(1'b1, 1));
+`ifndef VERILATOR
+    pd = 1'bx;
+    #1 expect_zero("PD unknown");
+    pd = 1'b0;
+    #1 expect_level("PD driven low again", fitted(1'b1, 1));
+    trim_tc = 4'b0x00;
+    #1 expect_zero("a TC code bit unknown");
+    trim_tc = '0;
+    #1 expect_level("TC code driven again", fitted(1'b1, 1));
+`endif
 
     if (errors == 0) $display("lepcurve_model_tb: PASS (%s)", `LEPCURVE_CORNER);
     else $fatal(1, "lepcurve_model_tb: FAIL, %0d errors (%s)", errors, `LEPCURVE_CORNER);

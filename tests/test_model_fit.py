@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -23,7 +24,7 @@ KNOWN = {"vdd_fit": 3.3, "r3_r1": 30 / 14, "r3_r2": 0.75,
          "half_ratio": 0.5, "core_line": 1.5e-3,
          "offset_half": 2e-4, "offset_half_slope": 1e-6, "offset_half_curve": 0.0, "buffer_line_half": 1e-4,
          "offset_full": -3e-4, "offset_full_slope": -2e-6, "offset_full_curve": 1e-9, "buffer_line_full": -1e-4,
-         "vdd_start": 1.6, "startup_delay_ns": 20000.0}
+         "vdd_start": 1.6, "startup_delay_ns": 20000.0, "wake_delay_ns": 30000.0}
 
 
 def synthetic_blocks(c, temps=TEMPS, supplies=(3.6, 3.3, 2.5, 1.7)):
@@ -157,6 +158,59 @@ def test_header_needs_every_coefficient():
         fit.coefficients_header(broken, "tt", 3.3, "test")
     with pytest.raises(fit.FitError, match="not a number"):
         fit.coefficients_header({**KNOWN, "vg0": float("nan")}, "tt", 3.3, "test")
+
+
+# wake-up delay after PD falls
+
+def pd_release(time, release=60e-6, edge=10e-9):
+    return np.interp(time, [0, 10e-6, release, release + edge, 1.0], [0, 3.3, 3.3, 0, 0])
+
+
+def test_wake_delay_of_a_known_settling():
+    time = np.union1d(np.linspace(0, 300e-6, 30001), [60e-6, 60.01e-6])
+    vref = np.where(time < 70e-6, 0.0, 0.6 * (1 - np.exp(-(time - 70e-6) / 5e-6)))
+    # released at 60.005 us, within 1 % from 70 us + 5 us ln(100)
+    expected = 70e-6 + 5e-6 * np.log(100) - 60.005e-6
+    assert fit.wake_delay(time, pd_release(time), vref, 0.01) == pytest.approx(expected, abs=2e-8)
+
+
+def test_longest_wake_from_a_file_in_both_orders():
+    wake = bench.read_wrdata(CASES / "model_wake.data", bench.WAKE_COLUMNS, scale="time")
+    # the half output settles at 100 us, the full one at 80 us, after the release at 60.005 us
+    assert bench.longest_wake(wake) == pytest.approx(39.995e-6, abs=1e-12)
+    swapped = {**wake, "block_half": wake["block_full"], "block_full": wake["block_half"]}
+    assert bench.longest_wake(swapped) == pytest.approx(39.995e-6, abs=1e-12)
+
+
+def test_a_wake_that_never_settles_fails():
+    time = np.linspace(0, 300e-6, 3001)
+    drifting = np.where(time < 70e-6, 0.0, 0.3 + 0.3 * (time - 70e-6) / 230e-6)
+    with pytest.raises(fit.FitError, match="still moving"):
+        fit.wake_delay(time, pd_release(time), drifting, 0.01)
+    with pytest.raises(fit.FitError, match="ends at"):
+        fit.wake_delay(time, pd_release(time), np.zeros_like(time), 0.01)
+
+
+def test_a_wake_without_power_down_or_release_fails():
+    time = np.linspace(0, 300e-6, 3001)
+    running = np.full_like(time, 0.6)
+    with pytest.raises(fit.FitError, match="while PD is high"):
+        fit.wake_delay(time, pd_release(time), running, 0.01)
+    with pytest.raises(fit.FitError, match="still high"):
+        fit.wake_delay(time, np.full_like(time, 3.3), running, 0.01)
+    with pytest.raises(fit.FitError, match="never rises"):
+        fit.wake_delay(time, np.zeros_like(time), running, 0.01)
+
+
+def test_a_wake_with_no_core_current_or_a_garbled_file_fails():
+    wake = bench.read_wrdata(CASES / "model_wake.data", bench.WAKE_COLUMNS, scale="time")
+    wake["current"] = np.zeros_like(wake["current"])
+    with pytest.raises(bench.BenchError, match="no current"):
+        bench.longest_wake(wake)
+    with pytest.raises(bench.BenchError, match="model_wake_garbled"):
+        bench.read_wrdata(CASES / "model_wake_garbled.data", bench.WAKE_COLUMNS, scale="time")
+    with pytest.raises(bench.BenchError, match="columns"):
+        bench.read_wrdata(CASES / "model_wake.data", (*bench.WAKE_COLUMNS, "vref"), scale="time")
 
 
 # bench input reading
