@@ -26,7 +26,7 @@ CORE_CELLS := ptat ctat outleg startup
 # core's layout with its schematic for the extraction
 WHOLE := netlists build/layout/core.gds build/core/core.spice
 
-.PHONY: all netlists typ sweep test pytest signoff pending model-check-ss sizing rules review crossings layout lvs layout-png model-check datasheet clean
+.PHONY: all netlists typ sweep test pytest signoff pending model-check-ss sizing rules review crossings layout lvs layout-png model-check ctrl-tb datasheet clean
 
 all: netlists
 
@@ -149,6 +149,11 @@ model-check: $(WHOLE)
 		--top-module lepcurve_model_tb -o lepcurve_model_tb $(MODEL_SOURCES) >$(MODEL_RUN)/verilator_build.log
 	$(MODEL_RUN)/verilator/lepcurve_model_tb | tee $(MODEL_RUN)/verilator.log
 	@grep -q '^lepcurve_model_tb: PASS' $(MODEL_RUN)/verilator.log
+
+# lepcurve_ctrl's testbench with the model in Icarus
+ctrl-tb:
+	SIGNOFF_DIR=build/ctrl_tb bash rtl/ctrl_tb.sh
+	@grep -q '^lepcurve_ctrl_tb: PASS$$' build/ctrl_tb/ctrl_tb.log
 
 clean:
 	rm -rf build
