@@ -150,10 +150,19 @@ model-check: $(WHOLE)
 	$(MODEL_RUN)/verilator/lepcurve_model_tb | tee $(MODEL_RUN)/verilator.log
 	@grep -q '^lepcurve_model_tb: PASS' $(MODEL_RUN)/verilator.log
 
-# lepcurve_ctrl's testbench with the model in Icarus
+# lepcurve_ctrl's testbench with the model, in Icarus as the ctrl_tb bench runs
+# it, then in Verilator
+CTRL_RUN := build/ctrl_tb
+CTRL_SOURCES := model/lepcurve_model.sv rtl/lepcurve_ctrl.sv rtl/lepcurve_ctrl_tb.sv
+
 ctrl-tb:
-	SIGNOFF_DIR=build/ctrl_tb bash rtl/ctrl_tb.sh
-	@grep -q '^lepcurve_ctrl_tb: PASS$$' build/ctrl_tb/ctrl_tb.log
+	@rm -rf $(CTRL_RUN)
+	SIGNOFF_DIR=$(CTRL_RUN) bash rtl/ctrl_tb.sh
+	@grep -q '^lepcurve_ctrl_tb: PASS$$' $(CTRL_RUN)/ctrl_tb.log
+	verilator --binary --timing -Wall --Mdir $(CTRL_RUN)/verilator --top-module lepcurve_ctrl_tb \
+		-o lepcurve_ctrl_tb $(CTRL_SOURCES) >$(CTRL_RUN)/verilator_build.log
+	$(CTRL_RUN)/verilator/lepcurve_ctrl_tb | tee $(CTRL_RUN)/verilator.log
+	@grep -q '^lepcurve_ctrl_tb: PASS$$' $(CTRL_RUN)/verilator.log
 
 clean:
 	rm -rf build
