@@ -27,8 +27,8 @@ RAMP = 10e-6
 # and the filter follows it with some 80 us
 RAMP_STOP = 300e-6
 START_MATCH = 1e-3
-# PD is released 50 us after the ramp, as the modes bench does, and the wake-up
-# takes some 85 us at ss, -40 C
+# PD is released 50 us after the ramp, as in the modes bench. The blocks wake in
+# some 55 us at ss, -40 C, well inside the 240 us that follow.
 WAKE_RELEASE = 60e-6
 WAKE_STOP = 300e-6
 PD_EDGE = 10e-9

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# lepcurve_ctrl with lepcurve_model in Icarus; prints the testbench's figures and verdict
+# lepcurve_ctrl and lepcurve_model in Icarus, with the testbench's figures and verdict on stdout
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
