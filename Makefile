@@ -26,7 +26,7 @@ CORE_CELLS := ptat ctat outleg startup
 # core's layout with its schematic for the extraction
 WHOLE := netlists build/layout/core.gds build/core/core.spice
 
-.PHONY: all netlists typ sweep test pytest signoff pending model-check-ss sizing rules review crossings layout lvs layout-png model-check datasheet flow clean
+.PHONY: all netlists typ sweep test pytest signoff pending model-check-ss sizing rules review crossings layout lvs layout-png model-check ctrl-tb datasheet flow clean
 
 all: netlists
 
@@ -153,6 +153,20 @@ model-check: $(WHOLE)
 # lepcurve_ctrl through the stock OpenROAD flow, with its figures
 flow:
 	bash flow/run.sh build/flow
+
+# lepcurve_ctrl's testbench with the model, in Icarus as the ctrl_tb bench runs
+# it, then in Verilator
+CTRL_RUN := build/ctrl_tb
+CTRL_SOURCES := model/lepcurve_model.sv rtl/lepcurve_ctrl.sv rtl/lepcurve_ctrl_tb.sv
+
+ctrl-tb:
+	@rm -rf $(CTRL_RUN)
+	SIGNOFF_DIR=$(CTRL_RUN) bash rtl/ctrl_tb.sh
+	@grep -q '^lepcurve_ctrl_tb: PASS$$' $(CTRL_RUN)/ctrl_tb.log
+	verilator --binary --timing -Wall --Mdir $(CTRL_RUN)/verilator --top-module lepcurve_ctrl_tb \
+		-o lepcurve_ctrl_tb $(CTRL_SOURCES) >$(CTRL_RUN)/verilator_build.log
+	$(CTRL_RUN)/verilator/lepcurve_ctrl_tb | tee $(CTRL_RUN)/verilator.log
+	@grep -q '^lepcurve_ctrl_tb: PASS$$' $(CTRL_RUN)/verilator.log
 
 clean:
 	rm -rf build
