@@ -675,7 +675,13 @@ trim circuits themselves are not built yet (signoff/pending).
        the level code. Each unit's gate is switched between pbias and VDD.
      - Scratch netlist at tt: one TC code moves the 27 C level by 0.147%
        in the 0.3 V range, which the level code takes back. The slope per
-       code has not been measured yet.
+       code was not measured, because the runs at -40 C stopped in the
+       solver (TR5). The units were sized from the plan's PTAT share of
+       0.25 V, at 0.68% of Iptat a code; the model's fit puts that share at
+       0.116 V of the 0.6 V tap at 300 K (3.88e-4 V/K), so those units would
+       give only 4.4 ppm/C a code and about -35 to +31 ppm/C in all. The
+       architecture's range of about +-70 ppm/C needs 1.47% a code, units
+       of 0.3u/20u, which is also the model's TC_STEP.
    * - TR8
      - The trim string's units make 37% of the half tap's resistance at
        code 0. At 0.5 um width and 0.9 um length, rhigh's head is 10% of a
