@@ -64,28 +64,53 @@ corner:
 The M7 term (m, Tm) is the current that M7 leaks off R3's top. The 0.3 V range
 takes HALF_RATIO of the full tap, and each range has its own buffer offset
 (quadratic in T) and line term. VREF stays at 0 V until VDD has been above
-1.6 V for the fitted start-up delay, and while RANGE is unknown.
+1.6 V for the fitted start-up delay, while PD is high and for the fitted
+wake-up delay after it falls, and while RANGE, PD or a code bit is unknown.
+Below VDDD_MIN (0.54 V) the model reads PD and every code as 0, as the level
+shifters do with VDDD at 0 V.
+
+The trim codes act on the tap before the buffer's offset:
+
+    tap_full += g TC_STEP trim_tc R3/R1 V(R1)
+    tap      *= 1 + LEVEL_STEP trim_level
+
+with the level code of the selected range (trim_half or trim_full), every
+code read as two's complement. LEVEL_STEP_HALF and LEVEL_STEP_FULL (0.0013, a
+0.13% step) and TC_STEP (0.0147, 9.5 ppm/C a code in the 0.6 V range at tt)
+are design values, not fits: the trim circuits are not built yet.
 
 | port | direction | type | function |
 |---|---|---|---|
 | vdd | input | real | supply, V |
+| vddd | input | real | the chip's core supply, V |
 | temp_c | input | real | die temperature, C |
 | range_full | input | logic | RANGE: 1 selects 0.6 V, 0 selects 0.3 V |
+| pd | input | logic | PD: 1 powers down |
+| trim_half | input | logic [7:0] | level code of the 0.3 V range |
+| trim_full | input | logic [7:0] | level code of the 0.6 V range |
+| trim_tc | input | logic [3:0] | TC code |
 | vref | output | real | buffered reference, V |
 
 The coefficients are parameters of the module. The model bench
 (benches/model.py, bench `model` in signoff/lepcurve.toml) fits them at each
 corner from a sweep of the core with its taps free and of one buffer per range
 on a fixed input, at 11 temperatures from -37.5 to 122.5 C that avoid the
-check points, and from a 10 us ramp of the same blocks for the start-up delay.
+check points, from a 10 us ramp of the same blocks for the start-up delay,
+and from a release of PD on the same blocks, held in power-down through the
+ramp, for the wake-up delay (wake_delay_us: 29.2 us at tt and 54.3 us at
+ss_cold, `signoff sim signoff/lepcurve.toml model` at each corner). Both
+delays come from blocks without the filter, so they are shorter than the
+whole circuit's: at ss_cold the wake-up row reads 85.5 us, and the model's
+VREF turns valid some 30 us before the circuit is within 1%.
 It writes them as lepcurve_coefficients.svh in its run folder, runs the
 model's testbench in Icarus, and compares the model with the whole circuit at
 -40, 27, 85 and 125 C in both ranges. Its largest difference is
 model.error_mv. `make model-check CORNER=ss` fits at ss_cold and runs the same
 testbench in Icarus and in Verilator: VREF at the four temperatures against
-the fit, RANGE changes, a supply dip below 1.7 V, and power-up with RANGE
-unknown (Icarus only, since Verilator is two-state). The model has no PD or
-VDDD port yet: it follows the circuit with PD low.
+the fit, RANGE changes, a supply dip below 1.7 V, power-up with RANGE
+unknown (Icarus only, since Verilator is two-state), PD high and released
+against the wake-up delay, a PD pulse during the wait, and VDDD at 0 V with PD
+high.
 
 ## Trim control logic
 
@@ -137,6 +162,21 @@ ctrl_leakage and ctrl_area). The 40 flip-flops and their 40 multiplexers take
 most of the leakage, so there is little room in the budget if the logic
 grows. To keep it, only the inputs get port buffers, since the trim lines are
 static and end on level shifters next to the block.
+
+rtl/lepcurve_ctrl_tb.sv is a self-checking testbench of lepcurve_ctrl driving
+lepcurve_model at its default parameters, which rtl/ctrl_tb.sh runs in Icarus
+(bench ctrl_tb, rows ctrl_tb_failures and ctrl_tb_unknowns; `make ctrl-tb`
+runs it in Verilator too). SCLK runs at 50 MHz, and SDI and LOAD are valid
+from 8 ns before to 4 ns after each rising edge. It loads each code at both
+full scales, a walking single bit and 0, and checks the trim lines on each
+side of the LOAD edge and VREF against the model's equations to 1e-9 V in both
+ranges (TC codes at -40, 27 and 125 C). It also checks that 20 bits shifted
+without LOAD change nothing, that RST_N clears every code, that VDDD rising
+with RST_N low leaves the registers at 0 and VREF untrimmed, that VDDD at 0 V
+gives the untrimmed VREF whatever the registers hold, and that PD gives 0 V
+and the trimmed VREF after the wake-up delay. After RST_N, any unknown output
+counts in ctrl_tb_unknowns. It makes 845 checks: 0 failures and 0 unknown
+outputs (`signoff sim signoff/lepcurve.toml ctrl_tb`).
 
 ## Results
 
@@ -293,6 +333,12 @@ netlists and runs function_typ again:
 | mux_gates_swapped | range_p and range_n swapped on the gates of the mux's transmission gates, so RANGE selects the other tap | +98.6%, -50.4% |
 | buffer_pair_one_unit | the vfb side of the buffer's input pair typed out as one 20u/1u device instead of six | -26.2%, -13.4% |
 
+A third planted fault is in the logic: tests/faults/ctrl_lsb_first.patch
+fills lepcurve_ctrl's shift register from its MSB, so each word arrives with
+its bit order reversed. The row ctrl_tb_failures catches it (281 failed
+checks in a scratch copy with the patch applied, `signoff sim
+signoff/lepcurve.toml ctrl_tb`).
+
 The second fault lies in the buffer, a block that the model bench fits, so
 the model follows it: its buffer offset at 27 C moves from -1.15 mV to
 -77.2 mV in the 0.3 V range, and its VREF from 0.2974 V to 0.2213 V, while the
@@ -323,6 +369,7 @@ release device at 1.6u instead of 16u leaves VREF at tt unchanged.
 | `make datasheet` | doc/datasheet.rst and its plots, from the last whole run and single-bench runs at tt |
 | `make datasheet-draft` | the same sheet with missing figures marked, in build/datasheet/ |
 | `make flow` | lepcurve_ctrl through the stock OpenROAD flow into build/flow, with its slack, routing, leakage and area |
+| `make ctrl-tb` | lepcurve_ctrl's testbench with the model, in Icarus and Verilator |
 
 
 ## Datasheet
