@@ -12,6 +12,10 @@ mkdir -p "$run"
 rm -rf "$run"/{logs,objects,reports,results}
 results=$run/results/ihp-sg13g2/lepcurve_ctrl/base
 
+# A make that started us (make -j3 test) passes its -j and jobserver down in
+# MAKEFLAGS, and the flow's stages are not safe to run in parallel
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
+
 # make runs in the run folder, because some steps write into their own working folder
 orfs=(make -f "$FLOW_HOME/Makefile" -C "$run" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$run")
 start=$SECONDS
