@@ -646,7 +646,12 @@ trim circuits themselves are not built yet (signoff/pending).
        through and not the others, and rshunt = 1e12 changed nothing. With
        trtol = 7 (ngspice's default, against the project's 3) 17 of the 66
        ss_cold ramps still stopped, later, while the injector held pcas
-       near 0.1 V (32.5 us in one of them).
+       near 0.1 V (32.5 us in one of them). In one stopped ramp, taking out
+       the TC units' gate switches, or only the PMOS half of their
+       transmission gates, let it run through. Without that PMOS half, 12 of
+       66 ramps at ss_cold and 7 of 66 at tt still stopped, and the NMOS
+       alone does not pass pbias at 3.3 V (the 27 C level moved by +1.3%),
+       so the transmission gate stays.
      - high
      - Open. The cause has to be found in the circuit before the trim goes
        into the core, because every bench starts from a ramp.
