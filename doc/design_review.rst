@@ -651,7 +651,9 @@ trim circuits themselves are not built yet (signoff/pending).
        transmission gates, let it run through. Without that PMOS half, 12 of
        66 ramps at ss_cold and 7 of 66 at tt still stopped, and the NMOS
        alone does not pass pbias at 3.3 V (the 27 C level moved by +1.3%),
-       so the transmission gate stays.
+       so the transmission gate stays. rshunt = 1e10 and 1e9 let that ramp
+       through too, but the shunts alone move its tap by -1.4% and -12.6%,
+       which rules them out for the benches.
      - high
      - Open. The cause has to be found in the circuit before the trim goes
        into the core, because every bench starts from a ramp.

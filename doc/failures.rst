@@ -493,6 +493,11 @@ happened with the trees' NWell at VDD and at the tree roots. 10 pF on VDD
 let one stopped run through and not the others, and rshunt = 1e12 changed
 nothing. With trtol = 7, ngspice's default, 17 of the 66 ss_cold ramps still
 stopped, later in the start-up, while the injector held pcas near 0.1 V and
-the cascodes drove the tree roots up to about 1.16 V. This is not solved; the
+the cascodes drove the tree roots up to about 1.16 V. In the one stopped ramp
+that was taken apart, the transmission gates that switch the TC units' gates
+between pbias and VDD were the trigger: without them, or without their PMOS
+halves, it ran through; without the PMOS halves 12 of 66 ss_cold ramps still
+stopped, and the NMOS alone leaves the TC gate floating at 3.3 V. rshunt =
+1e10 also let it through, at a cost of 1.4% on the tap. This is not solved; the
 trim does not go into the core until it is (design_review.rst, TR5).
 
