@@ -5,7 +5,7 @@ export PDK_ROOT
 PDK := ihp-sg13g2
 export PDK
 
-CELLS := ptat ctat outleg startup mux filter buffer lshift
+CELLS := ptat ctat outleg startup mux filter buffer lshift outleg_trim
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/lepcurve.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -26,7 +26,7 @@ CORE_CELLS := ptat ctat outleg startup
 # core's layout with its schematic for the extraction
 WHOLE := netlists build/layout/core.gds build/core/core.spice
 
-.PHONY: all netlists typ sweep test pytest signoff pending model-check-ss sizing rules review crossings layout lvs layout-png model-check ctrl-tb datasheet flow clean
+.PHONY: all netlists typ sweep test pytest signoff pending model-check-ss sizing rules review crossings layout lvs layout-png model-check ctrl-tb datasheet flow trim-review clean
 
 all: netlists
 
@@ -88,6 +88,15 @@ review: $(WHOLE) build/derived/without_m7_extracted.spice build/derived/tc_witho
 		signoff sim $(CONFIG) stress --corner ff_hot --at full_range=$$range; \
 	done 2>&1 | tee build/review/dr8.log
 	signoff sim $(CONFIG) lshift_slow --corner tt,ss_cold,ff_hot,ss_cold_hv,ff_rwcs_lv 2>&1 | tee build/review/p4.log
+
+# the staged trimmed core: every coarse transition of both level codes from its own ramp,
+# at tt and ss_cold, outside CI (doc/design_review.rst, "Review of the trim plan")
+trim-review: build/core/core.spice build/xschem/outleg_trim.spice
+	@mkdir -p build/review
+	signoff sim review/trim.toml trim_codes --corner tt,ss_cold --samples 0 -j 2 --out build/review/trim 2>&1 | tee build/review/trim.log
+
+cells/outleg_trim.sch: cells/outleg_trim_sch.py
+	$(PYTHON) $< $@
 
 # each block's shortest bench once at the crossings, outside CI (doc/crossings.rst)
 CROSSINGS := ss_cold_hv,ff_rwcs_lv,ff_hot_lv,ss_hot_lv,ff_cold_hv,ss_rbcs_lv,ss_rbcs_hv,ff_rwcs_hv,ff_rwcs_cold_hv

@@ -567,15 +567,18 @@ fix.
 
 Review of the trim plan
 -----------------------
-Before the trim was drawn into the core, its plan (the architecture's
-second phase, parts "Trim" and "Control logic") was worked through with
-device counts, one timed scratch run and a scratch netlist of the output
-leg with a level and TC trim on the schematic core. The scratch netlist was
-typed out by a short script outside the project and run from a supply ramp
-with each code held from the start, 33 codes a range (code 0, both ends and
-both sides of every coarse transition), at tt (3.3 V, 27 C) and ss_cold
-(1.7 V, -40 C). None of these figures comes from a project bench, and the
-trim circuits themselves are not built yet (signoff/pending).
+Before the trim goes into the core, its plan (the architecture's second
+phase, parts "Trim" and "Control logic") was worked through with device
+counts, one timed scratch run, and scratch netlists of the output leg with a
+level and TC trim on the schematic core. What came out of it is staged as
+cells/outleg_trim.sch (typed out by cells/outleg_trim_sch.py) inside
+``core_trim`` (spice/core_trim.spice), which the IP does not use yet. The
+review bench trim_codes (``make trim-review``, review/trim.toml, outside CI)
+ramps the staged core once for each of 32 codes a range (code 0, both ends
+and both sides of every coarse transition), with every bit driven through
+1 kOhm. Its figures are from the schematic core and come from ``signoff sim
+review/trim.toml trim_codes`` at the corner named; the scratch figures say
+so. The trim circuits are not in the IP yet (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -600,10 +603,12 @@ trim circuits themselves are not built yet (signoff/pending).
        the top of the range's string, where no current flows. A switch then
        sits in series with a cascoded source, so its drop never enters
        VREF. The switches of both ranges and of the TC current come to 126
-       PMOS.
-     - Scratch netlist at tt: code 0 gives 0.29896 V and 0.59807 V, the
-       ends -18.3% and +18.2%, every fine step 0.1432% and every coarse
-       transition 0.1428% to 0.1432%, in both ranges.
+       PMOS, and the staged cell to 175 MOS.
+     - trim_codes at tt: code 0 gives 0.29995 V and 0.59994 V, the ends
+       -18.07% and +17.93%, every step 0.1407% to 0.1414%. At the five
+       corners the ends lie within -17.8% to -18.2% and +17.7% to +18.1%,
+       and every step within 0.1273% (ff_hot, a coarse transition) and
+       0.1422%. Not run with mismatch.
    * - TR2
      - The first scratch netlist took its fine current from devices scaled
        in width (1u and 2u against 7.56u and 16u). It came out 4.5% (tt)
@@ -612,56 +617,51 @@ trim circuits themselves are not built yet (signoff/pending).
        The ratio has a window of -0.7% to +6.7% (a transition step above 0
        and at most 0.15%).
      - high
-     - Nine equal cells (a 0.945u/8u PTAT and a 2u/8u CTAT device, each
+     - Nine equal cells (a 0.882u/8u PTAT and a 2u/8u CTAT device, each
        with its cascode), so the ratio is one of matching.
-     - Scratch netlist: coarse transitions 0.1428% to 0.1432% at tt and
-       0.1434% to 0.1438% at ss_cold against fine steps of 0.1432% and
-       0.1436%. Not run with mismatch.
+     - trim_codes: the transitions lie inside the fine steps' spread at
+       every corner but ff_hot, where M7, which leaks off the coarse
+       current alone, brings them down to 0.1273% against fine steps of
+       0.1397%. Their spread under mismatch is not run.
    * - TR3
      - With their NWell at VDD, the tree switches carry body effect, and
        the tree's root sits at 1.45 V at tt, 3.3 V, and 1.12 V at ss_cold,
        1.7 V, where the cascodes leave the root about 1.4 V at most. With
-       the well at the root the same nodes sit at 0.79 V and 0.88 V.
+       the well at the root the same nodes sat at 0.79 V and 0.88 V in a
+       scratch netlist.
      - medium
      - NWell at VDD, shared with the mirror row, which keeps the layout in
-       one well. The margin at ss_cold and 1.7 V is about 0.3 V; the
-       headroom bench must print the root's voltage.
-     - Scratch netlist, code 0.
+       one well. trim_codes prints the root's voltage at code 0.
+     - trim_codes: 0.982 V at ff_rwcs_lv (1.7 V), 1.119 V at ss_cold
+       (1.7 V), 1.45 V at tt and ff_hot, 1.585 V at ss_cold_hv (3.6 V).
    * - TR4
      - At a code change both branches of a tree node are off for most of
        an edge, because a switch turns on only once its gate is within
        about 0.1 V of VSS. The cascodes then charge the root toward VDD
        and the taps fall. A scratch staircase of codes with 50 ns and
-       1 us edges stopped in the solver ("timestep too small") at the
-       first change.
+       1 us edges on ideal sources stopped in the solver ("timestep too
+       small") at the first change.
      - medium
      - Codes change only through the holding register, so every bit moves
-       on one SCLK edge, and each root carries a small cap_cmim. The
-       trim_path row of the drawn macro shows the recovery.
-     - Not yet run with the drawn shifters' edges.
+       on one SCLK edge, and each root carries about 0.1 pF of cap_cmim.
+       The trim_path row of the drawn macro is to show the recovery.
+     - Not yet run with the shifters' edges.
    * - TR5
-     - Of the 132 per-code ramps, 3 at tt and 43 at ss_cold stopped with
-       "timestep too small" on vdd between 10 and 12 us, as the injector
-       started the core. 10 pF on VDD behind its 1 ohm let one of them
-       through and not the others, and rshunt = 1e12 changed nothing. With
-       trtol = 7 (ngspice's default, against the project's 3) 17 of the 66
-       ss_cold ramps still stopped, later, while the injector held pcas
-       near 0.1 V (32.5 us in one of them). In one stopped ramp, taking out
-       the TC units' gate switches, or only the PMOS half of their
-       transmission gates, let it run through. Without that PMOS half, 12 of
-       66 ramps at ss_cold and 7 of 66 at tt still stopped, and the NMOS
-       alone does not pass pbias at 3.3 V (the 27 C level moved by +1.3%),
-       so the transmission gate stays. rshunt = 1e10 and 1e9 let that ramp
-       through too, but the shunts alone move its tap by -1.4% and -12.6%,
-       which rules them out for the benches.
+     - The scratch netlists stopped in ngspice with "timestep too small" on
+       vdd in 3 of 66 ramps at tt and 43 of 66 at ss_cold, as the injector
+       started the core, with every bit on an ideal source tied straight to
+       the gates and no wire loads. Taking out the TC units' gate switches
+       let one such ramp through, and 10 pF on VDD, trtol = 7 or a shunt
+       on every node only some of them.
      - high
-     - Open. The cause has to be found in the circuit before the trim goes
-       into the core, because every bench starts from a ramp.
-     - Scratch netlist.
+     - The bench drives every bit through 1 kOhm, as the project's benches
+       drive RANGE and PD, and the cell carries its 5 fF wire loads. The TC
+       units keep their gates on pbias and steer their current to the
+       string or to VSS, so no gate line is switched.
+     - trim_codes: no ramp stopped at the five corners (320 ramps).
    * - TR6
      - Twenty more lshift cells (16 MOS each) took one whole-circuit
-       function run at tt from 20.3 s to 38.5 s (one ngspice thread), and
-       CI is at 30 minutes already.
+       function run at tt from 20.3 s to 38.5 s (one ngspice thread).
      - high
      - A shifter for the static trim bits without a release of its own:
        one lshift with its input on VDDD gives a VDDD-present line in the
@@ -669,41 +669,54 @@ trim circuits themselves are not built yet (signoff/pending).
        needs some seven MOS. P4 then holds for every trim bit through that
        one cell.
      - Scratch copy of the function deck at tt with twenty lshift
-       instances added.
+       instances added. Not built.
    * - TR7
      - The TC trim adds a PTAT share to the output current. Added to the
-       coarse cells, it would move the coarse to fine ratio by up to 2.4%,
-       a third of TR2's window.
+       coarse cells it would move the coarse to fine ratio by up to 5%,
+       most of TR2's window. Sized from the plan's PTAT share of 0.25 V, a
+       unit of 0.68% of Iptat gives only 4.4 ppm/C a code, because the
+       model's fit puts that share at 0.116 V of the 0.6 V tap at 300 K
+       (3.88e-4 V/K).
      - medium
-     - The TC units (0.3u/44u PMOS on pbias, binary weighted, offset binary
-       with bit 3 inverted, so eight units are on at code 0 and Map is
-       smaller by their share) feed the top of the active range's string
-       through the RANGE switches, where their weight does not depend on
-       the level code. Each unit's gate is switched between pbias and VDD.
-     - Scratch netlist at tt: one TC code moves the 27 C level by 0.147%
-       in the 0.3 V range, which the level code takes back. The slope per
-       code was not measured, because the runs at -40 C stopped in the
-       solver (TR5). The units were sized from the plan's PTAT share of
-       0.25 V, at 0.68% of Iptat a code; the model's fit puts that share at
-       0.116 V of the 0.6 V tap at 300 K (3.88e-4 V/K), so those units would
-       give only 4.4 ppm/C a code and about -35 to +31 ppm/C in all. The
-       architecture's range of about +-70 ppm/C needs 1.47% a code, units
-       of 0.3u/20u, which is also the model's TC_STEP.
+     - Units of 1.47% of Iptat a code (0.3u/20u PMOS, binary weighted,
+       offset binary with bit 3 inverted, so eight units are on at code 0
+       and the PTAT cells are smaller by their share), the model's TC_STEP.
+       They feed the top of the active range's string through the RANGE
+       switches, where their weight does not depend on the level code.
+     - The slope per code is not measured yet: trim_codes holds the TC code
+       at 0.
    * - TR8
      - The trim string's units make 37% of the half tap's resistance at
        code 0. At 0.5 um width and 0.9 um length, rhigh's head is 10% of a
        unit, so the unit ratio moves by -1.7% and +2.8% over rhigh's
-       corners and the untrimmed VREF by -0.6% and +1.0%. The vref_27c row
-       has 1.3% left at ff_rwcs_lv, 3.6 V.
+       corners and the untrimmed VREF by -0.6% and +1.0%.
      - medium
      - Trim units 2 um wide (4.6 um long, 3.23 kOhm), whose head is 1.2%
        of a unit.
      - Unit values from a scratch op of single resistors at tt.
+   * - TR9
+     - At code 0 the staged core's taps do not sit where today's core puts
+       them: +0.4% at tt, +0.6% at ff_rwcs_lv (27 C, 1.7 V), +2.4% at
+       ss_cold and ss_cold_hv (-40 C) and -1.2% at ff_hot (125 C). The
+       untrimmed spread would then run to about +5.9% at the ss corners.
+     - medium
+     - Open. The narrow PTAT cells (0.882u against 7.56u), the TC units'
+       longer channel and the unit ratio all move with the corner; which of
+       them it is has not been run.
+     - trim_codes against ``signoff sim signoff/core.toml core_taps
+       --schematic`` at the same corner, temperature and supply.
 
 P1 (one level code a range) and P5 (the logic's leakage) are built in
 lepcurve_ctrl: its 20-bit word carries TRIM_HALF and TRIM_FULL, and the row
 ``ctrl_leakage`` reads 27.6 nA at the typical view against the 30 nA budget
 (``signoff sim signoff/lepcurve.toml ctrl_flow``).
+
+One more case came up on the way, outside the trim. The core alone, in the
+core_taps bench on the schematic, does not settle at ff_rwcs_lv at -40 C and
+3.6 V: its taps sit at 1.56 V and 3.09 V with 18 uA (``signoff sim
+signoff/core.toml core_taps --corner ff_rwcs_lv --schematic --at temp=-40``).
+The whole circuit starts at that crossing (row ``startup_fast_cold``), and
+the core_taps row is taken at 27 C only, so no row sees it.
 
 Changes after the review
 ------------------------

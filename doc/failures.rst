@@ -485,19 +485,16 @@ against fine steps of 0.1432% and 0.1436% (design_review.rst, TR2).
 
 Solver stops in the trim's scratch ramps
 ----------------------------------------
-The scratch netlist of the output leg with its trim trees stops in ngspice
-with "timestep too small" on vdd between 10 and 12 us after the start of
-the supply ramp, as the injector starts the core: 3 of 66 ramps at tt and 43
-of 66 at ss_cold, 1.7 V, with the options of signoff/lepcurve.toml. The same
-happened with the trees' NWell at VDD and at the tree roots. 10 pF on VDD
-let one stopped run through and not the others, and rshunt = 1e12 changed
-nothing. With trtol = 7, ngspice's default, 17 of the 66 ss_cold ramps still
-stopped, later in the start-up, while the injector held pcas near 0.1 V and
-the cascodes drove the tree roots up to about 1.16 V. In the one stopped ramp
-that was taken apart, the transmission gates that switch the TC units' gates
-between pbias and VDD were the trigger: without them, or without their PMOS
-halves, it ran through; without the PMOS halves 12 of 66 ss_cold ramps still
-stopped, and the NMOS alone leaves the TC gate floating at 3.3 V. rshunt =
-1e10 also let it through, at a cost of 1.4% on the tap. This is not solved; the
-trim does not go into the core until it is (design_review.rst, TR5).
-
+The scratch netlists of the output leg with its trim trees stopped in ngspice
+with "timestep too small" on vdd between 10 and 33 us after the start of the
+supply ramp, as the injector started the core: 3 of 66 ramps at tt and 43 of
+66 at ss_cold, 1.7 V, with the options of signoff/lepcurve.toml. Those decks
+tied every trim bit to an ideal source at its gate, and the netlist carried no
+wire loads. 10 pF on VDD, ngspice's default trtol of 7 and a shunt on every
+node each let some of them through, and taking out the transmission gates
+that switched the TC units' gates between pbias and VDD let the one ramp that
+was taken apart through. The staged cell drives no gate line: its TC units sit
+on pbias and steer their current to the string or to VSS, and the review
+bench drives every bit through 1 kOhm, as the other benches drive RANGE and
+PD, with the cell's 5 fF wire loads in place. trim_codes then ran all 320
+ramps at the five corners without a stop (design_review.rst, TR5).

@@ -1,0 +1,79 @@
+"""The step figures of benches/trim_codes.py on levels with known steps."""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import trim_codes  # noqa: E402
+
+STEP = 0.0014
+
+
+def ideal(step=STEP, zero=0.3):
+    return {code: zero * (1 + step * code) for code in trim_codes.probe_codes()}
+
+
+def test_probe_codes_cover_every_transition():
+    codes = trim_codes.probe_codes()
+    assert codes[:3] == [0, -128, 127]
+    assert len(set(codes)) == len(codes) == 32
+    assert all(last in codes and last + 1 in codes for last in range(-113, 112, 16))
+
+
+def test_ideal_levels():
+    figures = trim_codes.steps(ideal())
+    assert figures["untrimmed_v"] == pytest.approx(0.3)
+    assert figures["lowest_pct"] == pytest.approx(-128 * STEP * 100)
+    assert figures["highest_pct"] == pytest.approx(127 * STEP * 100)
+    assert figures["step_min_pct"] == pytest.approx(STEP * 100)
+    assert figures["step_max_pct"] == pytest.approx(STEP * 100)
+    assert figures["transitions"] == 15
+
+
+def test_a_falling_transition_is_negative():
+    levels = ideal()
+    # the fine steps of segment 3 run 10% short, so its last code stands below the
+    # next segment's first by more, and the segment's own run is shorter
+    for code in range(-80 + 1, -64):
+        if code in levels:
+            levels[code] = 0.3 * (1 + STEP * (-80 + (code + 80) * 2.2))
+    figures = trim_codes.steps(levels)
+    assert figures["step_min_pct"] == pytest.approx((0.3 * STEP * -64 - 0.3 * STEP * (-80 + 15 * 2.2)) / 0.3 * 100)
+    assert figures["step_min_pct"] < 0
+    assert figures["step_max_pct"] == pytest.approx(2.2 * STEP * 100)
+
+
+@pytest.mark.parametrize("where", [-113, 95])
+def test_the_largest_step_is_found_anywhere(where):
+    levels = ideal()
+    for code in levels:
+        if code > where:
+            levels[code] += 0.3 * 2 * STEP
+    figures = trim_codes.steps(levels)
+    zero = levels[0]
+    assert figures["step_max_pct"] == pytest.approx(0.3 * 3 * STEP / zero * 100)
+    assert figures["step_min_pct"] == pytest.approx(0.3 * STEP / zero * 100)
+
+
+def test_a_negative_range_reads_as_negative():
+    figures = trim_codes.steps(ideal(step=-STEP))
+    assert figures["lowest_pct"] > 0 > figures["highest_pct"]
+    assert figures["step_max_pct"] == pytest.approx(-STEP * 100)
+
+
+def test_missing_code_zero_fails():
+    levels = ideal()
+    del levels[0]
+    with pytest.raises(trim_codes.BenchError):
+        trim_codes.steps(levels)
+
+
+def test_a_dead_tap_fails():
+    with pytest.raises(trim_codes.BenchError):
+        trim_codes.steps({**ideal(), 0: 0.0})
+
+
+def test_no_pair_fails():
+    with pytest.raises(trim_codes.BenchError):
+        trim_codes.steps({0: 0.3, 5: 0.31})

@@ -119,9 +119,21 @@ domain. lepcurve_ctrl (rtl/lepcurve_ctrl.sv) is a 20-bit shift register on
 SCLK and a holding register that a rising SCLK with LOAD high updates, both
 cleared by RST_N. Only the holding register drives the trim lines, so the
 codes change once per load. Every code is two's complement, and 0 leaves the
-reference untrimmed. The trim circuits in the core that these lines will
-drive are not built yet (signoff/pending, and "Review of the trim plan" in
-doc/design_review.rst), so today no code reaches VREF.
+reference untrimmed. The trim circuits that these lines will drive are not
+in the IP yet, so today no code reaches VREF (signoff/pending).
+
+The trimmed output leg is staged as cells/outleg_trim.sch, typed out by
+cells/outleg_trim_sch.py, inside core_trim (spice/core_trim.spice), which
+nothing of the IP instantiates. The output current is nine equal cells:
+eight go through a 4-bit PMOS tree into one of 16 coarse taps of the range's
+string and the ninth through a second tree into one of 16 fine taps below
+them, and VREF is read at the top of the string, where no current flows, so
+no switch's drop enters it. `make trim-review` ramps the staged schematic
+core once for each of 32 level codes a range at tt and ss_cold (bench
+trim_codes of review/trim.toml). At tt it gives -18.07% and +17.93% at the
+ends of the code and steps of 0.1407% to 0.1414%, and over the five corners
+every step lies between 0.1273% and 0.1422% (doc/design_review.rst, "Review
+of the trim plan", TR1 to TR9).
 
 | port | direction | function |
 |---|---|---|
@@ -370,6 +382,7 @@ release device at 1.6u instead of 16u leaves VREF at tt unchanged.
 | `make datasheet-draft` | the same sheet with missing figures marked, in build/datasheet/ |
 | `make flow` | lepcurve_ctrl through the stock OpenROAD flow into build/flow, with its slack, routing, leakage and area |
 | `make ctrl-tb` | lepcurve_ctrl's testbench with the model, in Icarus and Verilator |
+| `make trim-review` | the staged trimmed core's level codes at tt and ss_cold, outside CI |
 
 
 ## Datasheet
@@ -412,14 +425,14 @@ moved out of CI to shorten it.
 
 | folder | contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics: ptat, ctat, outleg and startup (the core), mux, filter, buffer (written by buffer_sch.py) and lshift, the PD level shifter |
-| spice/ | `core` and `lepcurve`, hand-written SPICE above the cells |
+| cells/ | leaf cells as xschem schematics: ptat, ctat, outleg and startup (the core), mux, filter, buffer (written by buffer_sch.py) and lshift, the PD level shifter; outleg_trim (written by outleg_trim_sch.py), the staged trimmed output leg |
+| spice/ | `core` and `lepcurve`, hand-written SPICE above the cells, and `core_trim`, the core with the staged trim |
 | benches/ | ngspice testbenches, one per figure, and the scripts that read the transient, noise, stress and model runs |
 | signoff/ | the configurations (lepcurve, core), the copy of the locked limits, the pending list |
 | rtl/ | lepcurve_ctrl, the trim's serial control logic, in SystemVerilog |
 | flow/ | the OpenROAD flow's configuration and constraints for lepcurve_ctrl, and the script that runs it and reads its figures |
 | layout/ | core.tcl, the Magic script that draws the core |
-| review/ | the configuration of the crossings, outside CI |
+| review/ | the configurations of the crossings and of the staged trim, outside CI |
 | scripts/ | sizing script and its input, the GDS fix-up, the layout picture, the layout rule script, M7's removal from the extracted core, and the datasheet's generator and plots (scripts/datasheet/) |
 | tests/ | pytest tests, with inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | design review, design failures, crossings, the datasheet and its plots, and the layout picture |
