@@ -700,11 +700,15 @@ so. The trim circuits are not in the IP yet (signoff/pending).
        ss_cold and ss_cold_hv (-40 C) and -1.2% at ff_hot (125 C). The
        untrimmed spread would then run to about +5.9% at the ss corners.
      - medium
-     - Open. The narrow PTAT cells (0.882u against 7.56u), the TC units'
-       longer channel and the unit ratio all move with the corner; which of
-       them it is has not been run.
+     - Open. The cells' geometry sets most of it: each level normalised to
+       its own tt level, the staged cells (PTAT 0.882u/8u, CTAT 2u/8u) sit
+       +2.0% (ss_cold) and -1.4% (ff_hot) off today's core, and a scratch
+       copy with wide cells (PTAT 4u/36.3u, CTAT 8u/32u, the same W/L)
+       -0.8% and +1.4%. Cells built as series stacks of the core's own
+       8u/8u unit would carry the geometry of the mirrors' references.
      - trim_codes against ``signoff sim signoff/core.toml core_taps
-       --schematic`` at the same corner, temperature and supply.
+       --schematic`` at the same corner, temperature and supply; the wide
+       cells in a scratch copy of the bench at code 0.
 
 P1 (one level code a range) and P5 (the logic's leakage) are built in
 lepcurve_ctrl: its 20-bit word carries TRIM_HALF and TRIM_FULL, and the row
