@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Level codes of the staged trimmed core, one supply ramp a code, and the steps between them."""
+"""Codes of the staged trimmed core, one supply ramp a code: the level code's steps, or with
+the argument tc, the slope that each TC code adds between -40 and 125 C."""
 
 import concurrent.futures
 import os
@@ -15,6 +16,8 @@ STOP = "150u"
 TIMEOUT_S = 900
 # a step must be positive and at most 0.15% of the level at code 0
 STEP_LIMIT_PCT = 0.15
+TC_CODES = (-8, 0, 7)
+TC_TEMPS = (-40.0, 27.0, 125.0)
 
 
 class BenchError(Exception):
@@ -30,11 +33,12 @@ def probe_codes():
     return codes
 
 
-def deck(header, code, full, vdd):
+def deck(header, code, full, vdd, tc=0, temp=None):
     tap = "tap_full" if full else "tap_half"
     ramp = lambda level: f"pwl(0 0 10u {level})" if level else "0"
-    codes = {"h": 0, "f": 0, "t": 0, "f" if full else "h": code}
-    lines = ["trimmed core: one level code from a supply ramp", f".include {header}",
+    codes = {"h": 0, "f": 0, "t": tc, "f" if full else "h": code}
+    lines = ["trimmed core: one code from a supply ramp", f".include {header}",
+             *([f".temp {temp:g}"] if temp is not None else []),
              *(f".include {ROOT / cell}" for cell in CELLS),
              "Vsupply supply 0 pwl(0 0 10u {vdd})", "Rsupply supply VDD 1",
              "Rpd_h pd_h 0 1k", "Rpd_n pd_n VDD 1k",
@@ -59,11 +63,12 @@ def deck(header, code, full, vdd):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, header, code, full, vdd):
+def simulate(folder, header, code, full, vdd, tc=0, temp=None):
     """The tap, root and supply current of one ramp, or None where ngspice stopped."""
-    run = folder / f"{'full' if full else 'half'}_{code:+d}"
+    name = f"{'full' if full else 'half'}_{code:+d}" + (f"_tc{tc:+d}_{temp:g}C" if temp is not None else "")
+    run = folder / name
     run.mkdir(parents=True, exist_ok=True)
-    (run / "run.sp").write_text(deck(header, code, full, vdd))
+    (run / "run.sp").write_text(deck(header, code, full, vdd, tc, temp))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True, timeout=TIMEOUT_S)
     log = result.stdout + result.stderr
     (run / "run.log").write_text(log)
@@ -103,6 +108,22 @@ def steps(levels):
     return figures
 
 
+def tc_slopes(levels):
+    """Figures from {(tc code, temperature): tap voltage}: the box slope from -40 to 125 C at
+    each code, in ppm/C of the tap at code 0 and 27 C, and the step between the end codes."""
+    low, middle, high = TC_TEMPS
+    missing = [(code, temp) for code in TC_CODES for temp in TC_TEMPS if (code, temp) not in levels]
+    if missing:
+        raise BenchError(f"no level at {missing}")
+    zero = levels[(0, middle)]
+    if not zero > 0:
+        raise BenchError(f"the level at code 0 and {middle:g} C is {zero} V")
+    slope = {code: (levels[(code, high)] - levels[(code, low)]) / (high - low) / zero * 1e6 for code in TC_CODES}
+    first, last = TC_CODES[0], TC_CODES[-1]
+    return {"slope_low_ppm": slope[first], "slope_zero_ppm": slope[0], "slope_high_ppm": slope[last],
+            "tc_step_ppm": (slope[last] - slope[first]) / (last - first)}
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -112,6 +133,10 @@ def main():
             if not path.is_file():
                 raise BenchError(f"missing file {path}")
         jobs = int(os.environ.get("TRIM_JOBS", "4"))
+        if sys.argv[1:] == ["tc"]:
+            return main_tc(folder, header, vdd, jobs)
+        if sys.argv[1:]:
+            raise BenchError(f"unknown arguments {sys.argv[1:]}")
         work = [(code, full) for full in (0, 1) for code in probe_codes()]
         with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
             results = list(pool.map(lambda item: simulate(folder, header, item[0], item[1], vdd), work))
@@ -138,6 +163,28 @@ def main():
             print(f"{name}_{key} = {value:.6g}")
     print(f"stopped_runs = {stopped}")
     # a ramp that stopped in the solver is a failed run, whatever the others gave
+    return 1 if stopped or status else 0
+
+
+def main_tc(folder, header, vdd, jobs):
+    """Each TC code at three temperatures, both ranges, level codes at 0."""
+    work = [(full, tc, temp) for full in (0, 1) for tc in TC_CODES for temp in TC_TEMPS]
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        results = list(pool.map(lambda item: simulate(folder, header, 0, item[0], vdd, item[1], item[2]), work))
+    stopped = sum(result is None for result in results)
+    status = 0
+    for full, name in ((0, "half"), (1, "full")):
+        levels = {(tc, temp): result["tap_v"] for (run_full, tc, temp), result in zip(work, results)
+                  if run_full == full and result is not None}
+        try:
+            figures = tc_slopes(levels)
+        except BenchError as error:
+            print(f"trim_codes: {name} range: {error}", file=sys.stderr)
+            status = 1
+            continue
+        for key, value in figures.items():
+            print(f"{name}_{key} = {value:.6g}")
+    print(f"stopped_runs = {stopped}")
     return 1 if stopped or status else 0
 
 

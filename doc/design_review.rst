@@ -603,12 +603,12 @@ so. The trim circuits are not in the IP yet (signoff/pending).
        the top of the range's string, where no current flows. A switch then
        sits in series with a cascoded source, so its drop never enters
        VREF. The switches of both ranges and of the TC current come to 126
-       PMOS, and the staged cell to 175 MOS.
-     - trim_codes at tt: code 0 gives 0.29995 V and 0.59994 V, the ends
-       -18.07% and +17.93%, every step 0.1407% to 0.1414%. At the five
-       corners the ends lie within -17.8% to -18.2% and +17.7% to +18.1%,
-       and every step within 0.1273% (ff_hot, a coarse transition) and
-       0.1422%. Not run with mismatch.
+       PMOS, and the staged cell to 265 MOS with its stacked cells (TR9).
+     - trim_codes at tt: code 0 gives 0.29813 V and 0.59623 V, the ends
+       -17.62% and +17.48%, every step 0.1372% to 0.1379%. At the five
+       corners the ends lie within -17.39% to -17.73% and +17.27% to
+       +17.59%, and every step within 0.1243% (ff_hot, a coarse
+       transition) and 0.1387%. Not run with mismatch.
    * - TR2
      - The first scratch netlist took its fine current from devices scaled
        in width (1u and 2u against 7.56u and 16u). It came out 4.5% (tt)
@@ -617,12 +617,12 @@ so. The trim circuits are not in the IP yet (signoff/pending).
        The ratio has a window of -0.7% to +6.7% (a transition step above 0
        and at most 0.15%).
      - high
-     - Nine equal cells (a 0.882u/8u PTAT and a 2u/8u CTAT device, each
-       with its cascode), so the ratio is one of matching.
+     - Nine equal cells of PTAT and CTAT current, each with its cascode,
+       so the ratio is one of matching.
      - trim_codes: the transitions lie inside the fine steps' spread at
        every corner but ff_hot, where M7, which leaks off the coarse
-       current alone, brings them down to 0.1273% against fine steps of
-       0.1397%. Their spread under mismatch is not run.
+       current alone, brings them down to 0.1243% against fine steps near
+       0.136%. Their spread under mismatch is not run.
    * - TR3
      - With their NWell at VDD, the tree switches carry body effect, and
        the tree's root sits at 1.45 V at tt, 3.3 V, and 1.12 V at ss_cold,
@@ -632,8 +632,9 @@ so. The trim circuits are not in the IP yet (signoff/pending).
      - medium
      - NWell at VDD, shared with the mirror row, which keeps the layout in
        one well. trim_codes prints the root's voltage at code 0.
-     - trim_codes: 0.982 V at ff_rwcs_lv (1.7 V), 1.119 V at ss_cold
-       (1.7 V), 1.45 V at tt and ff_hot, 1.585 V at ss_cold_hv (3.6 V).
+     - trim_codes: 0.980 V at ff_rwcs_lv (1.7 V), 1.116 V at ss_cold
+       (1.7 V), 1.448 V at tt, 1.453 V at ff_hot, 1.582 V at ss_cold_hv
+       (3.6 V).
    * - TR4
      - At a code change both branches of a tree node are off for most of
        an edge, because a switch turns on only once its gate is within
@@ -678,13 +679,15 @@ so. The trim circuits are not in the IP yet (signoff/pending).
        model's fit puts that share at 0.116 V of the 0.6 V tap at 300 K
        (3.88e-4 V/K).
      - medium
-     - Units of 1.47% of Iptat a code (0.3u/20u PMOS, binary weighted,
-       offset binary with bit 3 inverted, so eight units are on at code 0
-       and the PTAT cells are smaller by their share), the model's TC_STEP.
-       They feed the top of the active range's string through the RANGE
-       switches, where their weight does not depend on the level code.
-     - The slope per code is not measured yet: trim_codes holds the TC code
-       at 0.
+     - Units of about 1.4% of Iptat a code (0.3u/21u PMOS, binary
+       weighted, offset binary with bit 3 inverted, so eight units are on
+       at code 0 and the PTAT cells are smaller by their share). They feed
+       the top of the active range's string through the RANGE switches,
+       where their weight does not depend on the level code. At 0.3u/20u a
+       code came to 10.05 and 10.13 ppm/C at ff_hot and ff_rwcs_lv.
+     - trim_tc (each TC code -8, 0 and 7 at -40, 27 and 125 C): 8.52 to
+       9.67 ppm/C a code over the five corners, 8.99 ppm/C at tt in the
+       0.6 V range. The model's TC_STEP (9.5 ppm/C) stays a design value.
    * - TR8
      - The trim string's units make 37% of the half tap's resistance at
        code 0. At 0.5 um width and 0.9 um length, rhigh's head is 10% of a
@@ -695,20 +698,37 @@ so. The trim circuits are not in the IP yet (signoff/pending).
        of a unit.
      - Unit values from a scratch op of single resistors at tt.
    * - TR9
-     - At code 0 the staged core's taps do not sit where today's core puts
-       them: +0.4% at tt, +0.6% at ff_rwcs_lv (27 C, 1.7 V), +2.4% at
-       ss_cold and ss_cold_hv (-40 C) and -1.2% at ff_hot (125 C). The
-       untrimmed spread would then run to about +5.9% at the ss corners.
-     - medium
-     - Open. The cells' geometry sets most of it: each level normalised to
-       its own tt level, the staged cells (PTAT 0.882u/8u, CTAT 2u/8u) sit
-       +2.0% (ss_cold) and -1.4% (ff_hot) off today's core, and a scratch
-       copy with wide cells (PTAT 4u/36.3u, CTAT 8u/32u, the same W/L)
-       -0.8% and +1.4%. Cells built as series stacks of the core's own
-       8u/8u unit would carry the geometry of the mirrors' references.
+     - With narrow cells (PTAT 0.882u/8u, CTAT 2u/8u) the taps at code 0 do
+       not sit where today's core puts them: +0.4% at tt, +2.4% at ss_cold
+       and ss_cold_hv (-40 C) and -1.2% at ff_hot (125 C), and the box
+       slope at tt is -244 ppm/C. Wide cells of the same W/L (4u/36.3u and
+       8u/32u) turned the shift over, -0.8% at ss_cold and +1.4% at ff_hot
+       against tt. The mirrors' references are 8u/8u, and in weak inversion
+       a threshold that differs with the geometry moves the ratio with the
+       corner and the temperature.
+     - high
+     - Each cell is a series stack of the references' own geometry: eight
+       7.06u/8u devices for the PTAT share and four 8u/8u for the CTAT
+       share. The base and middle of the string were then set again for
+       the untrimmed taps.
      - trim_codes against ``signoff sim signoff/core.toml core_taps
-       --schematic`` at the same corner, temperature and supply; the wide
-       cells in a scratch copy of the bench at code 0.
+       --schematic`` at the same corner, temperature and supply: -0.2% at
+       tt, -0.3% at ss_cold and ss_cold_hv, +0.35% at ff_hot, -0.2% at
+       ff_rwcs_lv. The stacks make 108 mirror devices, some 6300 um2 of gate.
+   * - TR10
+     - The untrimmed slope (code 0, from -40 to 125 C) of the staged core
+       runs from -62 ppm/C (ff_rwcs_lv) to +144 ppm/C (ff_hot), where the
+       architecture planned about +-70 ppm/C. Four bits with steps of at
+       most 10 ppm/C span about 150 ppm/C, so the TC code reaches -7 ppm/C
+       at best at ff_rwcs_lv and +49 ppm/C at ff_hot, 0.8% over the range
+       against the trimmed_temperature budget of 0.75%.
+     - high
+     - Open: a fifth TC bit (a 21-bit word), or a smaller slope at ff_hot
+       in the core itself (today's tc_corners row reads 109 ppm/C there).
+       Either changes the architecture and needs its review.
+     - trim_tc at the five corners: code 0 at +26.6 (tt), -49.6 (ss_cold),
+       +134.5 (ff_hot), -41.1 (ss_cold_hv) and -62.4 ppm/C (ff_rwcs_lv),
+       0.6 V range.
 
 P1 (one level code a range) and P5 (the logic's leakage) are built in
 lepcurve_ctrl: its 20-bit word carries TRIM_HALF and TRIM_FULL, and the row

@@ -498,3 +498,19 @@ on pbias and steer their current to the string or to VSS, and the review
 bench drives every bit through 1 kOhm, as the other benches drive RANGE and
 PD, with the cell's 5 fF wire loads in place. trim_codes then ran all 320
 ramps at the five corners without a stop (design_review.rst, TR5).
+
+Narrow cells in the trimmed output leg
+--------------------------------------
+The staged trimmed output leg first built its nine current cells from
+narrow devices of the right W/L (a 0.882u/8u PTAT and a 2u/8u CTAT device).
+At code 0 its taps then sat +0.4% off today's core at tt, +2.4% at ss_cold
+and -1.2% at ff_hot, and its box slope at tt was -244 ppm/C, far outside the
+TC code's reach. Wide devices of the same W/L (4u/36.3u and 8u/32u) moved
+the taps the other way. The mirrors' references are 8u/8u devices in weak
+inversion, where a threshold that depends on the geometry sets the current
+ratio, and that dependence changes with the corner and the temperature. We
+made each cell a series stack of the references' geometry (eight 7.06u/8u
+and four 8u/8u devices). The taps then sat within -0.3% and +0.35% of
+today's core at the five corners, and the slope at tt came to +27 ppm/C
+(bench trim_codes and trim_tc of review/trim.toml).
+

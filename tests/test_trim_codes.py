@@ -77,3 +77,35 @@ def test_a_dead_tap_fails():
 def test_no_pair_fails():
     with pytest.raises(trim_codes.BenchError):
         trim_codes.steps({0: 0.3, 5: 0.31})
+
+
+def tc_levels(slope_ppm, step_ppm, zero=0.6):
+    """Levels whose slope is slope_ppm at code 0 and grows by step_ppm a code."""
+    return {(code, temp): zero * (1 + (slope_ppm + step_ppm * code) * 1e-6 * (temp - 27.0) + 0.001 * code)
+            for code in trim_codes.TC_CODES for temp in trim_codes.TC_TEMPS}
+
+
+def test_tc_slopes_known_answer():
+    figures = trim_codes.tc_slopes(tc_levels(12.0, 9.5))
+    assert figures["slope_zero_ppm"] == pytest.approx(12.0)
+    assert figures["slope_low_ppm"] == pytest.approx(12.0 - 8 * 9.5)
+    assert figures["slope_high_ppm"] == pytest.approx(12.0 + 7 * 9.5)
+    assert figures["tc_step_ppm"] == pytest.approx(9.5)
+
+
+def test_tc_slopes_keep_their_sign():
+    figures = trim_codes.tc_slopes(tc_levels(-30.0, -4.0))
+    assert figures["slope_zero_ppm"] == pytest.approx(-30.0)
+    assert figures["tc_step_ppm"] == pytest.approx(-4.0)
+
+
+def test_tc_slopes_need_every_point():
+    levels = tc_levels(0.0, 9.5)
+    del levels[(7, 125.0)]
+    with pytest.raises(trim_codes.BenchError):
+        trim_codes.tc_slopes(levels)
+
+
+def test_tc_slopes_need_a_live_tap():
+    with pytest.raises(trim_codes.BenchError):
+        trim_codes.tc_slopes({**tc_levels(0.0, 9.5), (0, 27.0): -0.1})

@@ -130,10 +130,12 @@ string and the ninth through a second tree into one of 16 fine taps below
 them, and VREF is read at the top of the string, where no current flows, so
 no switch's drop enters it. `make trim-review` ramps the staged schematic
 core once for each of 32 level codes a range at tt and ss_cold (bench
-trim_codes of review/trim.toml). At tt it gives -18.07% and +17.93% at the
-ends of the code and steps of 0.1407% to 0.1414%, and over the five corners
-every step lies between 0.1273% and 0.1422% (doc/design_review.rst, "Review
-of the trim plan", TR1 to TR9).
+trim_codes of review/trim.toml), and the TC codes at -40, 27 and 125 C
+(bench trim_tc). At tt the level code reaches -17.62% and +17.48% with steps
+of 0.1372% to 0.1379%, and over the five corners every step lies between
+0.1243% and 0.1387%. A TC code moves the slope by 8.5 to 9.7 ppm/C, but the
+untrimmed slope runs from -62 to +144 ppm/C over the corners, more than four
+bits reach (doc/design_review.rst, "Review of the trim plan", TR1 to TR10).
 
 | port | direction | function |
 |---|---|---|
