@@ -89,12 +89,14 @@ review: $(WHOLE) build/derived/without_m7_extracted.spice build/derived/tc_witho
 	done 2>&1 | tee build/review/dr8.log
 	signoff sim $(CONFIG) lshift_slow --corner tt,ss_cold,ff_hot,ss_cold_hv,ff_rwcs_lv 2>&1 | tee build/review/p4.log
 
-# the staged trimmed core: every coarse transition of both level codes, and the TC codes'
-# slopes, each from its own ramp, at tt and ss_cold, outside CI (doc/design_review.rst, "Review of the trim plan")
+# the staged trimmed core: every coarse transition of both level codes and the TC codes'
+# slopes at tt and ss_cold, and one transition over 40 seeds at tt, each code from its own
+# ramp, outside CI (doc/design_review.rst, "Review of the trim plan")
 trim-review: build/core/core.spice build/xschem/outleg_trim.spice
 	@mkdir -p build/review
 	signoff sim review/trim.toml trim_codes --corner tt,ss_cold --samples 0 -j 2 --out build/review/trim 2>&1 | tee build/review/trim.log
 	signoff sim review/trim.toml trim_tc --corner tt,ss_cold --samples 0 -j 2 --out build/review/trim_tc 2>&1 | tee -a build/review/trim.log
+	signoff sim review/trim.toml trim_transition --corner tt --samples 40 -j 2 --out build/review/trim_mismatch 2>&1 | tee -a build/review/trim.log
 
 cells/outleg_trim.sch: cells/outleg_trim_sch.py
 	$(PYTHON) $< $@

@@ -135,6 +135,8 @@ def main():
         jobs = int(os.environ.get("TRIM_JOBS", "4"))
         if sys.argv[1:] == ["tc"]:
             return main_tc(folder, header, vdd, jobs)
+        if sys.argv[1:] == ["transition"]:
+            return main_transition(folder, header, vdd, jobs)
         if sys.argv[1:]:
             raise BenchError(f"unknown arguments {sys.argv[1:]}")
         work = [(code, full) for full in (0, 1) for code in probe_codes()]
@@ -164,6 +166,34 @@ def main():
     print(f"stopped_runs = {stopped}")
     # a ramp that stopped in the solver is a failed run, whatever the others gave
     return 1 if stopped or status else 0
+
+
+def transition(levels):
+    """The fine step below code 0 and the coarse transition into it, in % of code 0, from
+    the levels at codes -16, -1 and 0."""
+    if any(code not in levels for code in (-16, -1, 0)):
+        raise BenchError(f"levels at codes {sorted(levels)}, where -16, -1 and 0 are needed")
+    zero = levels[0]
+    if not zero > 0:
+        raise BenchError(f"the level at code 0 is {zero} V")
+    return {"fine_pct": (levels[-1] - levels[-16]) / 15 / zero * 100,
+            "transition_pct": (levels[0] - levels[-1]) / zero * 100}
+
+
+def main_transition(folder, header, vdd, jobs):
+    """One coarse transition and the fine steps below it, both ranges: short enough for a
+    mismatch run, since every transition rests on the same coarse to fine ratio."""
+    work = [(code, full) for full in (0, 1) for code in (-16, -1, 0)]
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        results = list(pool.map(lambda item: simulate(folder, header, item[0], item[1], vdd), work))
+    if any(result is None for result in results):
+        print(f"stopped_runs = {sum(result is None for result in results)}")
+        return 1
+    for full, name in ((0, "half"), (1, "full")):
+        levels = {code: result["tap_v"] for (code, run_full), result in zip(work, results) if run_full == full}
+        for key, value in transition(levels).items():
+            print(f"{name}_{key} = {value:.6g}")
+    return 0
 
 
 def main_tc(folder, header, vdd, jobs):

@@ -729,6 +729,21 @@ so. The trim circuits are not in the IP yet (signoff/pending).
      - trim_tc at the five corners: code 0 at +26.6 (tt), -49.6 (ss_cold),
        +134.5 (ff_hot), -41.1 (ss_cold_hv) and -62.4 ppm/C (ff_rwcs_lv),
        0.6 V range.
+   * - TR11
+     - Under mismatch the coarse to fine ratio spreads by about 1.3% sigma
+       (one stacked cell against the other eight), and a coarse transition
+       moves by 16 fine steps times that. Over 40 seeds at tt the transition
+       below code 0 ran from 0.085% to 0.207% of the level (sigma 0.029%) in
+       the 0.3 V range and from 0.096% to 0.181% in the 0.6 V range, while
+       the fine steps stayed within 0.1352% to 0.1396%. Every seed stayed
+       monotonic, but the steps above 0.15% miss the architecture's step.
+     - high
+     - Open. The ratio's window is -0.6% to +6.7% at this fine step, so the
+       cells would need some ten times the area for 3 sigma. Redundant
+       coarse steps with a digital map in lepcurve_ctrl, or a fine string
+       that spans the coarse step by construction, are the other ways out.
+     - ``signoff sim review/trim.toml trim_transition --corner tt --samples
+       40`` (codes -16, -1 and 0 of both ranges from their own ramps).
 
 P1 (one level code a range) and P5 (the logic's leakage) are built in
 lepcurve_ctrl: its 20-bit word carries TRIM_HALF and TRIM_FULL, and the row

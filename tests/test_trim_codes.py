@@ -109,3 +109,20 @@ def test_tc_slopes_need_every_point():
 def test_tc_slopes_need_a_live_tap():
     with pytest.raises(trim_codes.BenchError):
         trim_codes.tc_slopes({**tc_levels(0.0, 9.5), (0, 27.0): -0.1})
+
+
+def test_transition_known_answer():
+    levels = {-16: 0.3 * (1 - 16 * STEP), -1: 0.3 * (1 - STEP), 0: 0.3 * (1 + 0.5 * STEP)}
+    figures = trim_codes.transition(levels)
+    assert figures["fine_pct"] == pytest.approx(0.3 * STEP / levels[0] * 100)
+    assert figures["transition_pct"] == pytest.approx(0.3 * 1.5 * STEP / levels[0] * 100)
+
+
+def test_a_falling_transition_keeps_its_sign():
+    levels = {-16: 0.3 * (1 - 16 * STEP), -1: 0.3 * (1 + STEP), 0: 0.3}
+    assert trim_codes.transition(levels)["transition_pct"] == pytest.approx(-STEP * 100)
+
+
+def test_transition_needs_its_codes():
+    with pytest.raises(trim_codes.BenchError):
+        trim_codes.transition({-1: 0.3, 0: 0.3})

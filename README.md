@@ -135,7 +135,9 @@ trim_codes of review/trim.toml), and the TC codes at -40, 27 and 125 C
 of 0.1372% to 0.1379%, and over the five corners every step lies between
 0.1243% and 0.1387%. A TC code moves the slope by 8.5 to 9.7 ppm/C, but the
 untrimmed slope runs from -62 to +144 ppm/C over the corners, more than four
-bits reach (doc/design_review.rst, "Review of the trim plan", TR1 to TR10).
+bits reach, and under mismatch a coarse transition reaches 0.207% (40 seeds
+at tt, bench trim_transition), above the 0.15% step (doc/design_review.rst,
+"Review of the trim plan", TR1 to TR11).
 
 | port | direction | function |
 |---|---|---|
