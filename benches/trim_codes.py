@@ -124,50 +124,6 @@ def tc_slopes(levels):
             "tc_step_ppm": (slope[last] - slope[first]) / (last - first)}
 
 
-def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        for path in (header, *(ROOT / cell for cell in CELLS)):
-            if not path.is_file():
-                raise BenchError(f"missing file {path}")
-        jobs = int(os.environ.get("TRIM_JOBS", "4"))
-        if sys.argv[1:] == ["tc"]:
-            return main_tc(folder, header, vdd, jobs)
-        if sys.argv[1:] == ["transition"]:
-            return main_transition(folder, header, vdd, jobs)
-        if sys.argv[1:]:
-            raise BenchError(f"unknown arguments {sys.argv[1:]}")
-        work = [(code, full) for full in (0, 1) for code in probe_codes()]
-        with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-            results = list(pool.map(lambda item: simulate(folder, header, item[0], item[1], vdd), work))
-    except (BenchError, OSError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
-        print(f"trim_codes: {error}", file=sys.stderr)
-        return 1
-
-    stopped = 0
-    status = 0
-    for full, name in ((0, "half"), (1, "full")):
-        runs = {code: result for (code, run_full), result in zip(work, results) if run_full == full}
-        stopped += sum(result is None for result in runs.values())
-        levels = {code: result["tap_v"] for code, result in runs.items() if result is not None}
-        try:
-            figures = steps(levels)
-        except BenchError as error:
-            print(f"trim_codes: {name} range: {error}", file=sys.stderr)
-            status = 1
-            continue
-        if 0 in runs and runs[0] is not None:
-            figures["root_v"] = runs[0]["root_v"]
-            figures["idd_ua"] = runs[0]["idd_ua"]
-        for key, value in figures.items():
-            print(f"{name}_{key} = {value:.6g}")
-    print(f"stopped_runs = {stopped}")
-    # a ramp that stopped in the solver is a failed run, whatever the others gave
-    return 1 if stopped or status else 0
-
-
 def transition(levels):
     """The fine step below code 0 and the coarse transition into it, in % of code 0, from
     the levels at codes -16, -1 and 0."""
@@ -180,41 +136,59 @@ def transition(levels):
             "transition_pct": (levels[0] - levels[-1]) / zero * 100}
 
 
-def main_transition(folder, header, vdd, jobs):
-    """One coarse transition and the fine steps below it, both ranges: short enough for a
-    mismatch run, since every transition rests on the same coarse to fine ratio."""
-    work = [(code, full) for full in (0, 1) for code in (-16, -1, 0)]
-    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-        results = list(pool.map(lambda item: simulate(folder, header, item[0], item[1], vdd), work))
-    if any(result is None for result in results):
-        print(f"stopped_runs = {sum(result is None for result in results)}")
+def level_figures(runs):
+    figures = steps({code: result["tap_v"] for (code, _, _), result in runs.items()})
+    if (0, 0, None) in runs:
+        figures["root_v"] = runs[(0, 0, None)]["root_v"]
+        figures["idd_ua"] = runs[(0, 0, None)]["idd_ua"]
+    return figures
+
+
+# each mode: the ramps of one range as (level code, TC code, temperature), and its figures
+MODES = {
+    "levels": ([(code, 0, None) for code in probe_codes()], level_figures),
+    "tc": ([(0, tc, temp) for tc in TC_CODES for temp in TC_TEMPS],
+           lambda runs: tc_slopes({(tc, temp): result["tap_v"] for (_, tc, temp), result in runs.items()})),
+    "transition": ([(code, 0, None) for code in (-16, -1, 0)],
+                   lambda runs: transition({code: result["tap_v"] for (code, _, _), result in runs.items()})),
+}
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        for path in (header, *(ROOT / cell for cell in CELLS)):
+            if not path.is_file():
+                raise BenchError(f"missing file {path}")
+        jobs = int(os.environ.get("TRIM_JOBS", "4"))
+        if len(sys.argv) > 2 or (sys.argv[1:] and sys.argv[1] not in MODES):
+            raise BenchError(f"unknown arguments {sys.argv[1:]}, modes are {sorted(MODES)}")
+        ramps, figures_of = MODES[sys.argv[1] if sys.argv[1:] else "levels"]
+        work = [(full, ramp) for full in (0, 1) for ramp in ramps]
+        with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+            results = list(pool.map(lambda item: simulate(folder, header, item[1][0], item[0], vdd, *item[1][1:]),
+                                    work))
+    except (BenchError, OSError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"trim_codes: {error}", file=sys.stderr)
         return 1
-    for full, name in ((0, "half"), (1, "full")):
-        levels = {code: result["tap_v"] for (code, run_full), result in zip(work, results) if run_full == full}
-        for key, value in transition(levels).items():
-            print(f"{name}_{key} = {value:.6g}")
-    return 0
 
-
-def main_tc(folder, header, vdd, jobs):
-    """Each TC code at three temperatures, both ranges, level codes at 0."""
-    work = [(full, tc, temp) for full in (0, 1) for tc in TC_CODES for temp in TC_TEMPS]
-    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-        results = list(pool.map(lambda item: simulate(folder, header, 0, item[0], vdd, item[1], item[2]), work))
-    stopped = sum(result is None for result in results)
     status = 0
     for full, name in ((0, "half"), (1, "full")):
-        levels = {(tc, temp): result["tap_v"] for (run_full, tc, temp), result in zip(work, results)
-                  if run_full == full and result is not None}
+        runs = {ramp: result for (run_full, ramp), result in zip(work, results)
+                if run_full == full and result is not None}
         try:
-            figures = tc_slopes(levels)
+            figures = figures_of(runs)
         except BenchError as error:
             print(f"trim_codes: {name} range: {error}", file=sys.stderr)
             status = 1
             continue
         for key, value in figures.items():
             print(f"{name}_{key} = {value:.6g}")
+    stopped = sum(result is None for result in results)
     print(f"stopped_runs = {stopped}")
+    # a ramp that stopped in the solver is a failed run, whatever the others gave
     return 1 if stopped or status else 0
 
 

@@ -126,3 +126,17 @@ def test_a_falling_transition_keeps_its_sign():
 def test_transition_needs_its_codes():
     with pytest.raises(trim_codes.BenchError):
         trim_codes.transition({-1: 0.3, 0: 0.3})
+
+
+def test_modes_ramp_what_their_figures_read():
+    levels, _ = trim_codes.MODES["levels"]
+    assert [code for code, _, _ in levels] == trim_codes.probe_codes()
+    tc, _ = trim_codes.MODES["tc"]
+    assert len(tc) == 9 and {temp for _, _, temp in tc} == set(trim_codes.TC_TEMPS)
+    fake = {ramp: {"tap_v": 0.6 * (1 + 1e-5 * ramp[1] * (ramp[2] - 27.0)), "root_v": 1.0, "idd_ua": 4.0} for ramp in tc}
+    assert trim_codes.MODES["tc"][1](fake)["tc_step_ppm"] == pytest.approx(10.0)
+
+
+def test_main_without_its_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert trim_codes.main() == 1
