@@ -328,7 +328,8 @@ TopMetal2 is wide enough for the wide-line spacing rules to apply.
 ## Sign-off
 
 The project needs the `signoff` command of this machine, with xschem, ngspice,
-Magic and the IHP SG13G2 kit under $PDK_ROOT. `signoff run` judges every row of
+Magic, Icarus, Verilator, Yosys, OpenROAD with its stock flow at $FLOW_HOME,
+and the IHP SG13G2 kit under $PDK_ROOT. `signoff run` judges every row of
 a configuration, and its last line is the verdict. Only SIGNOFF PASS is signed
 off.
 
@@ -349,12 +350,6 @@ netlists and runs function_typ again:
 | mux_gates_swapped | range_p and range_n swapped on the gates of the mux's transmission gates, so RANGE selects the other tap | +98.6%, -50.4% |
 | buffer_pair_one_unit | the vfb side of the buffer's input pair typed out as one 20u/1u device instead of six | -26.2%, -13.4% |
 
-A third planted fault is in the logic: tests/faults/ctrl_lsb_first.patch
-fills lepcurve_ctrl's shift register from its MSB, so each word arrives with
-its bit order reversed. The row ctrl_tb_failures catches it (281 failed
-checks in a scratch copy with the patch applied, `signoff sim
-signoff/lepcurve.toml ctrl_tb`).
-
 The second fault lies in the buffer, a block that the model bench fits, so
 the model follows it: its buffer offset at 27 C moves from -1.15 mV to
 -77.2 mV in the 0.3 V range, and its VREF from 0.2974 V to 0.2213 V, while the
@@ -366,6 +361,13 @@ cut, and no row catches them. M7 drawn ten times wider (5u) moves the box TC
 at tt from 15.4 to 74.7 ppm/C, under the 80 ppm/C of tc_typ, and improves ff_hot (56.6 ppm/C),
 while the model's M7 term at 125 C grows from 0.91 to 8.26 mV. The start-up's
 release device at 1.6u instead of 16u leaves VREF at tt unchanged.
+
+A third planted fault is in the logic: tests/faults/ctrl_lsb_first.patch
+fills lepcurve_ctrl's shift register from its MSB, so each word arrives with
+its bit order reversed. The faults check applies it to a copy and runs the
+logic's testbench again, and the row ctrl_tb_failures catches it (281 failed
+checks in a scratch copy with the patch applied, `signoff sim
+signoff/lepcurve.toml ctrl_tb`).
 
 ## Use
 
