@@ -200,7 +200,8 @@ Every figure below is from one whole `signoff run signoff/lepcurve.toml`, the
 one that `.ci/run` made in a clean clone (see Datasheet below for its time),
 with the core drawn and simulated on its C-only extraction and the level
 shifter, the mux, the filter and the buffer on their schematics. Only the
-model's line compares the model. The corners are tt (3.3 V, 27 C), ss_cold
+model's line compares the model, and the lepcurve_ctrl lines come from its
+routed database and its RTL. The corners are tt (3.3 V, 27 C), ss_cold
 (ss, 1.7 V, -40 C), ff_hot (ff, 3.6 V, 125 C), and two crossings kept as
 corners: ss_cold_hv (ss, 3.6 V, -40 C) and ff_rwcs_lv (ff devices with
 high-ohmic rhigh, 1.7 V, 27 C). The worst value over the corners and both
@@ -241,6 +242,11 @@ ranges is given.
 | highest VREF after any release of PD | 10% | 4.00% (ss_cold_hv, 0.6 V) | modes |
 | CTAT copy loop phase margin | 45 deg | 49.3 deg (ff_hot) | ctat_loop |
 | model against the whole circuit, -40 to 125 C | 1.5 mV | 0.084 mV (ff_hot) | model |
+| lepcurve_ctrl setup and recovery slack, slow view, 5% derate | at least 0 | 12.915 ns | ctrl_flow |
+| lepcurve_ctrl hold and removal slack, fast view, 5% derate | at least 0 | 0.199 ns | ctrl_flow |
+| lepcurve_ctrl DRC violations of the final route | 0 | 0 | ctrl_flow |
+| lepcurve_ctrl leakage, typical view | 30 nA (architecture's budget) | 27.6 nA | ctrl_flow |
+| lepcurve_ctrl testbench: failed checks, unknown outputs after RST_N | 0, 0 | 0, 0 (845 checks) | ctrl_tb |
 
 `make signoff` (signoff/core.toml, then signoff/lepcurve.toml) ends in SIGNOFF PASS for both, with the planted faults caught. At tt the function row reads 0.29737 V and 0.59589 V at 14.8 and 15.0 uA (`make typ` runs the same
 bench). The filter between the mux and the buffer (4 MOhm, 8 pF) and 1 pF
@@ -415,17 +421,15 @@ needs no network. It runs seven benches at tt, two at a time.
 
 The test command is `make -j3 test`, which `.ci/run` calls after installing
 what it needs and after `make typ`. In a clean clone on 8 cores with an empty
-HOME, the whole of `.ci/run` took 30 min 9 s, and the spec check of `signoff
-run signoff/lepcurve.toml` alone 28 min 23 s of it (a run of `make crossings`
-at the lowest priority waited beside it). That is over the 30 minutes that CI
-is meant to take: the second phase added the shifter, the filter and
-the buffer's hold to every run, and five transient benches of 250 to 750 us
-at every corner and in both ranges, and the runs now need trtol = 3 to get
-through the start-up events (doc/failures.rst, "Whole run past an hour").
-KLU halved the time of each run, and pytest and the model check run beside
-the sign-off. The vref row's 80 mismatch runs, the stability bench's 30
-points and the transient benches take most of the time; no row has been
-moved out of CI to shorten it.
+HOME, the whole of `.ci/run` took 15 min 30 s, and the spec check of `signoff
+run signoff/lepcurve.toml` 14 min 26 s of it, with nothing else running on the
+machine. The clean-clone run of the second phase took 30 min 9 s, with a run
+of `make crossings` waiting beside it at the lowest priority. The simulated
+circuit has not changed since, so that run beside it is the likely cause of
+the difference, which was not measured on its own. The vref row's 80 mismatch runs, the stability bench's 30
+points and the transient benches take most of the time. The logic's flow and
+testbench add about a minute and a half and run beside the other benches.
+The staged trim's benches (`make trim-review`) stay out of CI.
 
 ## Layout of the repository
 
