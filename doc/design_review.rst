@@ -792,3 +792,9 @@ have not had a review of their own.
   supply-step, supply-swing and power-down benches (doc/crossings.rst), but
   no review by a second reader, and the other benches have not been run at
   the crossings on them.
+- In the trim's first part: lepcurve_ctrl and its flow, and the model's
+  VDDD, PD and trim inputs. The staged trim departs from the architecture
+  twice: the level code steers the output current instead of reading a tap
+  through a decoder (TR1), and the TC units steer their current instead of
+  having their gates switched (TR5). Both are in the review of the trim plan
+  above, which had no second reader, and the staged cell is not in the IP.

@@ -5,7 +5,10 @@ SG13G2, built from sg13_hv devices, rhigh resistors and cap_cmim capacitors. It
 gives a buffered 0.3 V or 0.6 V, selected by the RANGE pin, from a 1.7 to 3.6 V
 supply over -40 to 125 C, and draws about 15 uA. It serves the ADCs and bias of
 a sensor interface chip. A PD pin in the chip's 1.2 V core domain (VDDD)
-powers it down, and VREF holds through fast supply steps.
+powers it down, and VREF holds through fast supply steps. The output is
+untrimmed today: the serial control logic of its production trim
+(lepcurve_ctrl) is built and routed, and the trim circuits are staged on the
+schematic but not yet part of the IP.
 
 A weak-inversion PTAT pair sets Iptat = vT ln 8 / R1. A diode NMOS (M0) fed by
 half of Iptat gives a gate voltage VG, which a replica loop copies across R2 as
