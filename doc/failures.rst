@@ -514,3 +514,13 @@ and four 8u/8u devices). The taps then sat within -0.3% and +0.35% of
 today's core at the five corners, and the slope at tt came to +27 ppm/C
 (bench trim_codes and trim_tc of review/trim.toml).
 
+
+The flow in a parallel make
+---------------------------
+The first clean-clone run with lepcurve_ctrl's flow failed in its bench
+ctrl_flow: ORFS stopped with "No rule to make target 2_1_floorplan.sdc". The
+test command is `make -j3 test`, whose -j and jobserver reach flow/run.sh in
+MAKEFLAGS through signoff, so ORFS ran its stages in parallel, which its
+makefile does not allow. `make flow` alone had run it serially. run.sh now
+unsets MAKEFLAGS and the variables beside it before it calls ORFS, and the
+next clean-clone run built the block with the same figures.
