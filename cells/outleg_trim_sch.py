@@ -28,26 +28,20 @@ def net(name):
     return name
 
 
-def pmos(x, y, name, d, g, s, w, l, why=""):
-    lines.append(f"C {{sg13g2_pr/sg13_hv_pmos.sym}} {x} {y} 0 0 "
-                 f"{{name={name} l={l} w={w} ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}}")
-    label(x + 20, y - 30, net(s), True)
-    label(x + 20, y + 30, net(d), True)
+def mos(kind, x, y, name, d, g, s, w, l, why=""):
+    lines.append(f"C {{sg13g2_pr/sg13_hv_{kind}.sym}} {x} {y} 0 0 "
+                 f"{{name={name} l={l} w={w} ng=1 m=1 model=sg13_hv_{kind} spiceprefix=X}}")
+    top, bottom, body = (s, d, "VDD") if kind == "pmos" else (d, s, "VSS")
+    label(x + 20, y - 30, net(top), True)
+    label(x + 20, y + 30, net(bottom), True)
     label(x - 20, y, net(g), False)
-    label(x + 20, y, "VDD", True)
+    label(x + 20, y, body, True)
     if why:
         text(x - 60, y + 50, why)
 
 
-def nmos(x, y, name, d, g, s, w, l, why=""):
-    lines.append(f"C {{sg13g2_pr/sg13_hv_nmos.sym}} {x} {y} 0 0 "
-                 f"{{name={name} l={l} w={w} ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}}")
-    label(x + 20, y - 30, net(d), True)
-    label(x + 20, y + 30, net(s), True)
-    label(x - 20, y, net(g), False)
-    label(x + 20, y, "VSS", True)
-    if why:
-        text(x - 60, y + 50, why)
+def pmos(*args, **kwargs):
+    mos("pmos", *args, **kwargs)
 
 
 def resistor(x, y, name, top, bottom, size):
@@ -100,7 +94,7 @@ for c in range(9):
     pmos(x, -400, f"Mapc{c}", out, "pcas", f"xa{c}", "1u", "1u")
     stack(x + 200, -700, f"Mac{c}", "VDD", "pbias_c", f"xc{c}", "8u", 4)
     pmos(x + 200, -400, f"Macc{c}", out, "pcas", f"xc{c}", "2u", "1u")
-nmos(3800, -400, "M7", "ic", "vg_tap", "VSS", "0.5u", "2u",
+mos("nmos", 3800, -400, "M7", "ic", "vg_tap", "VSS", "0.5u", "2u",
      "curvature device, as in outleg, on the coarse current:\nit leaks off I before the tree")
 capacitor(4200, -400, "Cic", "ic", "VSS", 8, "about 0.1 pF: holds the root while\nboth branches are off at a code change")
 capacitor(4600, -400, "Cif", "if", "VSS", 8, "the same for the fine root")
