@@ -55,6 +55,14 @@ WAKE_COLUMNS = ("pd_h", "block_half", "block_full", "current")
 WAKE_VECTORS = ("v(pd_h)", "v(out_half)", "v(out_full)", "i(vsupply)")
 
 
+# core and one buffer per range on the core's taps, on the ramped supply block_vdd
+SUPPLIED_BLOCKS = ("Xcore block_vdd 0 pbias_c tap_full tap_half pd_h pd_n core",
+                   "Xbuffer_half block_vdd 0 tap_half out_half out_half pbias_c pd_h pd_n buffer",
+                   "Xbuffer_full block_vdd 0 tap_full out_full out_full pbias_c pd_h pd_n buffer",
+                   "Cload_half out_half 0 10p",
+                   "Cload_full out_full 0 10p")
+
+
 class BenchError(Exception):
     pass
 
@@ -121,11 +129,7 @@ def ramp_deck(includes):
              "Vdigital digital_supply 0 pwl(0 0 10u {vddd})",
              "Rpd_h pd_h 0 1k",
              "Rpd_n pd_n block_vdd 1k",
-             "Xcore block_vdd 0 pbias_c tap_full tap_half pd_h pd_n core",
-             "Xbuffer_half block_vdd 0 tap_half out_half out_half pbias_c pd_h pd_n buffer",
-             "Xbuffer_full block_vdd 0 tap_full out_full out_full pbias_c pd_h pd_n buffer",
-             "Cload_half out_half 0 10p",
-             "Cload_full out_full 0 10p"]
+             *SUPPLIED_BLOCKS]
     for name, level in (("half", "0"), ("full", "supply")):
         lines += [f"Rsupply_{name} supply VDD_{name} 1",
                   f"Rrange_{name} {level} RANGE_{name} 1k",
@@ -150,11 +154,7 @@ def wake_deck(includes):
              "Rpd_h pd_h_drive pd_h 1k",
              f"Vpd_n pd_n_drive 0 pwl(0 0 {release} 0 {edge} {{vdd}})",
              "Rpd_n pd_n_drive pd_n 1k",
-             "Xcore block_vdd 0 pbias_c tap_full tap_half pd_h pd_n core",
-             "Xbuffer_half block_vdd 0 tap_half out_half out_half pbias_c pd_h pd_n buffer",
-             "Xbuffer_full block_vdd 0 tap_full out_full out_full pbias_c pd_h pd_n buffer",
-             "Cload_half out_half 0 10p",
-             "Cload_full out_full 0 10p"]
+             *SUPPLIED_BLOCKS]
     lines += ["", ".control", "save " + " ".join(WAKE_VECTORS),
               f"tran 0.2u {WAKE_STOP * 1e6:g}u 0 0.1u",
               "wrdata wake.txt " + " ".join(WAKE_VECTORS), ".endc", ".end"]
