@@ -86,9 +86,14 @@ core with the schematic mux and buffer.
      - medium
      - The start-up pull-up's gate sits on ngate. Only the RANGE inverters
        keep the full supply.
-     - Bench ``stress``, no row (``make review``). The RANGE inverters reach
-       3.60 V as accepted. The figures of every other device, after the
-       start-up and mux changes, are in C8 below.
+     - Bench ``stress``, no row (``make review``), on an earlier design:
+       the RANGE inverters reached 3.60 V as accepted. The figures of every
+       other device, after the start-up and mux changes, are in C8 below,
+       also of an earlier design. On the final design, as PD rises, the
+       pull-up stack couples pu_gate below VSS, so in power-down the
+       start-up's Mgb has more than the kit's 3.3 V from gate to drain, at a
+       3.3 V supply as well, for as long as power-down lasts. The logic-level
+       switches see more than the supply for a moment as PD changes.
    * - DR9
      - The plan counted 130 simulations where the rows give about 160.
      - medium
@@ -256,14 +261,14 @@ another command. doc/crossings.rst has the crossing runs in full.
      - Bench ``stress`` (benches/stress.py) reads every MOS device from the
        netlist that signoff supplies. MN2 in the mux is now 0.6 um long,
        the shortest length that the VGS rating covers.
-     - DR8, ``make review`` (stress, ff_hot and ss_cold_hv, both ranges):
-       once settled, no device but the four RANGE inverter devices exceeds
-       3.3088 V, reached by the tap_half switch (MN4 on, MP4 off) at
+     - DR8, ``make review`` (stress, ff_hot and ss_cold_hv, both ranges), on
+       an earlier design, with PD low (DR8 gives the final design in
+       power-down): once settled, no device but the four RANGE inverter
+       devices exceeded 3.3088 V, reached by the tap_half switch (MN4 on, MP4 off) at
        VDD - V(tap_half) at ff_hot, 8 mV over the 3.3 V VGS rating at 27 C
-       (SG13G2 Process Specification, Rev. 1.2, Sections 2.4 and 2.5). It is
-       accepted like the inverters and goes into the datasheet. During the
-       ramp, up to 3.56 V VGS (ss_cold_hv) and 3.58 V VDS (ff_hot)
-       appear for a few us. DR10: the buffer's input-to-output drift over -40 to
+       (SG13G2 Process Specification, Rev. 1.2, Sections 2.4 and 2.5). It
+       was accepted like the inverters. During the ramp, up to 3.56 V VGS
+       (ss_cold_hv) and 3.58 V VDS (ff_hot) appeared for a few us. DR10: the buffer's input-to-output drift over -40 to
        125 C is at most 5.0 uV on the extracted core. DR11: at ss_cold, 0.6 V
        range, tap_full rejects 35.5 dB at 10 kHz, short of the 40 dB that
        the plan aimed at, and the output 35.5 dB against the 30 dB row.
@@ -542,7 +547,10 @@ the run names another command.
        pulls (MPP, MPN, MPR) remove its bias and MHV pulls VREF to VSS; Mdr
        empties the filter's delay. The power-down bench enters PD from a
        running transient.
-     - Rows ``pd_current`` (at most 0.58 nA, ff_hot) (goal 1 nA), ``pd_current_own_temp``
+     - Rows ``pd_current`` (PD high for 100 us, 27 C: at most 0.58 nA,
+       ff_hot) (goal 1 nA); the filter's bypass-timer node trip floats in
+       power-down, and over a longer power-down at 27 C the VDD current rises
+       far above it. ``pd_current_own_temp``
        (10.4 nA at ff_hot, 125 C; at most 0.10 nA at the other corners), ``wake_up`` (at most 85.5 us, ss_cold, 0.6 V range), ``pd_off`` (at most 0.15 us).
    * - P4
      - (The shifter's part.) A latch shifter keeps pd_h high when VDDD falls

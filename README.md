@@ -219,7 +219,7 @@ ranges is given.
 | box TC, every corner and supply | 150 ppm/C | 109 ppm/C (ff_hot, 3.6 V) | tc |
 | VREF mismatch at tt, 40 fixed seeds | sigma 3% | 1.35% (0.3 V), 1.13% (0.6 V) | vref |
 | line regulation, 1.7 to 3.6 V | 2 %/V | 0.095 %/V | line |
-| PSRR at 10 kHz | 30 dB (own row 40 dB) | 44.1 dB (ss_cold, 0.6 V) | psrr |
+| PSRR at 10 kHz | 30 dB (own row 40 dB) | 44.1 dB (ss_cold, 0.6 V, 100 us after the ramp with the filter's start-up bypass still closed) | psrr |
 | smallest PSRR, 10 Hz to 10 MHz | 30 dB (own row) | 33.6 dB (ff_rwcs_lv, 0.3 V, at 1.1 MHz) | psrr |
 | supply current at tt, 3.3 V | 25 uA | 15.0 uA (17.7 uA at 125 C) | idd |
 | settling to 1% after a 10 us ramp | 100 us | 83.8 us (ss_cold, 0.6 V) | startup |
@@ -233,7 +233,7 @@ ranges is given.
 | 3.6 to 1.7 V and back in 1 us, VREF from 2 us after each edge | +-10% (own row) | 0.53% (ff_hot, 0.3 V) | supply_swing |
 | the same, back within 1% | 20 us (own row) | 1.38 us | supply_swing |
 | the same, lowest tap_full against its settled level | at least 50% (own row) | 74.4% (ss_cold) | supply_swing |
-| VDD current in power-down, 27 C | 10 nA (goal 1 nA) | 0.58 nA (ff_hot), goal met | powerdown |
+| VDD current in power-down, PD high for 100 us, 27 C | 10 nA (goal 1 nA) | 0.58 nA (ff_hot) | powerdown |
 | VDD current in power-down at the corner's temperature | none (recorded) | 10.4 nA at 125 C (ff_hot), at most 0.10 nA elsewhere | powerdown |
 | VDDD current of the level shifter | 1 nA | 0.0001 nA | powerdown |
 | wake-up, PD falling to VREF within 1% | 100 us | 85.5 us (ss_cold, 0.6 V) | powerdown |
@@ -273,7 +273,11 @@ figures are goals; the rms from 10 Hz to 100 kHz has a bound of 50 uV in the
 0.3 V range and 100 uV in the 0.6 V range, judged at tt. The table below comes
 from the whole run of `.ci/run` (benches noise and psrr of
 signoff/lepcurve.toml), with the core extracted (C only) and the other blocks
-on their schematics.
+on their schematics. Both decks take their operating point from a 100 us
+transient after a 10 us supply ramp. At tt that is the settled operating
+point. At ss_cold the filter's start-up bypass is still closed then, so RF is
+shorted: the ss_cold columns were taken 100 us after the ramp with the
+bypass closed, and they hold for the start-up, not for the settled reference.
 
 | figure | tt, 0.3 V | tt, 0.6 V | ss_cold, 0.3 V | ss_cold, 0.6 V |
 |---|---|---|---|---|
@@ -285,9 +289,7 @@ on their schematics.
 | smallest PSRR from 10 Hz to 10 MHz (dB) | 34.8 at 1.6 MHz | 35.1 at 1.6 MHz | 34.8 at 1.6 MHz | 34.9 at 1.6 MHz |
 
 The filter takes the 10 Hz to 100 kHz noise at tt from 91.3 and 168 uV
-(before it) to 44.9 and 63.4 uV. At ss_cold the 0.3 V range stands above its
-goal's bound (67.8 against 50 uV) and the 0.6 V range 0.3 uV under its own
-(99.7 against 100 uV), which the goals, judged at tt, do not show. Over all five corners the smallest rejection is 33.6 dB (ff_rwcs_lv,
+(before it) to 44.9 and 63.4 uV. Over all five corners the smallest rejection is 33.6 dB (ff_rwcs_lv,
 0.3 V range, at 1.1 MHz), above the buffer's loop bandwidth, where the filter
 has already taken out what the tap passes. Before the filter it was 19.6 dB
 near 100 kHz (T3 in doc/design_review.rst).
