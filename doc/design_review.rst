@@ -548,10 +548,13 @@ the run names another command.
        empties the filter's delay. The power-down bench enters PD from a
        running transient.
      - Rows ``pd_current`` (PD high for 100 us, 27 C: at most 0.58 nA,
-       ff_hot) (goal 1 nA); the filter's bypass-timer node trip floats in
-       power-down, and over a longer power-down at 27 C the VDD current rises
-       far above it. ``pd_current_own_temp``
-       (10.4 nA at ff_hot, 125 C; at most 0.10 nA at the other corners), ``wake_up`` (at most 85.5 us, ss_cold, 0.6 V range), ``pd_off`` (at most 0.15 us).
+       ff_hot) (goal 1 nA) and ``pd_current_own_temp`` (PD high for 150 us
+       at the corner's temperature: 10.4 nA at ff_hot, 125 C; at most
+       0.10 nA at the other corners); the filter's bypass-timer node trip
+       floats in power-down, and over a long power-down (seconds at -40 C)
+       the VDD current at 27 C and below rises far above both.
+       ``wake_up`` (at most 85.5 us, ss_cold, 0.6 V range), ``pd_off`` (at
+       most 0.15 us).
    * - P4
      - (The shifter's part.) A latch shifter keeps pd_h high when VDDD falls
        after PD, so the IP would stay off with the chip's core supply gone.

@@ -234,7 +234,7 @@ ranges is given.
 | the same, back within 1% | 20 us (own row) | 1.38 us | supply_swing |
 | the same, lowest tap_full against its settled level | at least 50% (own row) | 74.4% (ss_cold) | supply_swing |
 | VDD current in power-down, PD high for 100 us, 27 C | 10 nA (goal 1 nA) | 0.58 nA (ff_hot) | powerdown |
-| VDD current in power-down at the corner's temperature | none (recorded) | 10.4 nA at 125 C (ff_hot), at most 0.10 nA elsewhere | powerdown |
+| VDD current in power-down, PD high for 150 us, at the corner's temperature | none (recorded) | 10.4 nA at 125 C (ff_hot), at most 0.10 nA elsewhere | powerdown |
 | VDDD current of the level shifter | 1 nA | 0.0001 nA | powerdown |
 | wake-up, PD falling to VREF within 1% | 100 us | 85.5 us (ss_cold, 0.6 V) | powerdown |
 | PD rising to VREF below 10 mV | 10 us | 0.15 us | powerdown |
